@@ -1,0 +1,51 @@
+// ----------------------------------------------------------------------------
+// column_rows.sv   sequencer with a two-row decoder for the column bench
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+// The bench's row decoder selects row 0 or row 1 and advances on row_done.
+// hold stops the clock, so the measured signal phase can be stretched.
+module column_rows (
+    input  logic [6:0]  controls,
+    output logic [12:0] outputs
+);
+
+    logic clk, reset_n, frame_start, expose_end, row_start, speed, hold;
+    logic pr, tck, sel, rstc, rstoff, k1, k2, shs, shr, slow, row_done, busy;
+    logic row;
+
+    assign {clk, reset_n, frame_start, expose_end, row_start, speed, hold} = controls;
+
+    wire clock = clk & ~hold;
+
+    sequencer core (
+        .clk         (clock),
+        .reset_n     (reset_n),
+        .frame_start (frame_start),
+        .expose_end  (expose_end),
+        .row_start   (row_start),
+        .speed       (speed),
+        .pr          (pr),
+        .tck         (tck),
+        .sel         (sel),
+        .rstc        (rstc),
+        .rstoff      (rstoff),
+        .k1          (k1),
+        .k2          (k2),
+        .shs         (shs),
+        .shr         (shr),
+        .slow        (slow),
+        .row_done    (row_done),
+        .busy        (busy)
+    );
+
+    // row pointer
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n)      row <= 1'b0;
+        else if (row_done) row <= ~row;
+
+    assign outputs = {pr, tck, sel & ~row, sel & row, rstc, rstoff,
+                      k1, k2, shs, shr, slow, row_done, row};
+
+endmodule

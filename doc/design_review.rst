@@ -1,0 +1,243 @@
+=====================================
+alpine-hush design review: findings
+=====================================
+
+1. Scope
+========
+
+The plan of the column readout was reviewed before design work by reviewers
+who had only the requirements and the plan. Their findings are kept here with
+the failing case, its severity, the fix or the reason for none, and the test
+or run that covers it. Findings D1 to D12 come from the first round, R1 to R5
+from the check of the revised loop, S1 to S5 from the check of the
+gain-scheduled loop, and C1 to C5 from a second reading of the plan and the
+specification. Where a covering run is listed as pending, the row in
+signoff/pending names it.
+
+2. First round
+==============
+
+The table below lists the first round's findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Feedback divides the FD variance by (1 + K), not (1 + K)^2, so a loop
+       gain of 4 caps the reduction at 7.0 dB.
+     - Misses both noise rows
+     - Gain scheduled by a replica of M1 in the OTA's output load, K_max
+       about 20, recycling folded cascode.
+     - noise and stability benches; tests/test_loop.py reproduces the plan's
+       loop table within 1 dB and 5 degrees.
+   * - D2
+     - The reference's Eq. (8) as printed overstates the reduction by 2 to
+       4.6 dB.
+     - Misses model agreement
+     - The model keeps the out-of-band term and uses atan(x/(1+K))/(1+K).
+     - Model bench (pending, not built yet).
+   * - D3
+     - The offset budget used half the kit's mismatch coefficients.
+     - Misses offset sigma
+     - Input pair of 100 um2 per device, follower 4/0.5, large recycling
+       mirrors in strong inversion.
+     - offset bench, 30 samples at each corner and speed; ota_block with
+       mismatch.
+   * - D4
+     - 59 degrees nominal left 4 degrees for corners and extraction.
+     - Erodes phase margin
+     - Superseded by D1. The model carries the folding and mirror poles.
+     - stability bench at every corner.
+   * - D5
+     - The kit's subthreshold factor is 1.0 to 1.15, so the loop freezes
+       earlier than the draft assumed.
+     - Misses the 1 us row
+     - Budgets use n U_T of 24 to 36 mV.
+     - noise bench; model/loop.py corners.
+   * - D6
+     - ngspice's gmin drains FD by 0.6 mV/us, so a settle figure taken
+       against a later level fails.
+     - Misses settle
+     - Final level is a line fitted over the last 1 us of a 2 us clock hold,
+       gmin 1e-15, tolerances for a 0.1 mV band.
+     - column bench, which prints droop_mv_per_us.
+   * - D7
+     - A single pixel gives the easy rising step.
+     - Settle passes on the wrong case
+     - A dark pixel is read in the row before the measured one, back to back.
+     - column bench.
+   * - D8
+     - One poly bias sets every current, and its spread broke settling and
+       the ramp phase.
+     - Misses settle at ss_cold
+     - Sink 10.45 uA at tt and 7.1 uA at ss_cold, RSTOFF pulls RST to 0 V
+       in the last clock.
+     - column bench at ss_cold; colload_block and rampgen_block at every
+       corner.
+   * - D9
+     - SPEED sampled at each row mixes reset speeds within a frame.
+     - Image artefact
+     - SPEED is latched at frame start only.
+     - sequencer_cosim bench toggles SPEED in mid-frame
+       (speed_change_ns = 0).
+   * - D10
+     - The level-shifter crossing was planned at ss, but fs is the weak-NMOS
+       corner of the g5v0d10v5 devices.
+     - Stuck control line
+     - 4 um pull-downs, run at fs and sf, -40 C, 1.62 V in, 3.6 V out.
+     - levelshift_block by hand at the crossings (3.3 to 3.8 ns).
+   * - D11
+     - A fault aimed at offset reruns 180 transients; default reltol allows
+       1.4 mV.
+     - CI time, solver noise
+     - Faults aim at short benches; the column deck sets reltol 1e-5.
+     - CI log times.
+   * - D12
+     - A hard-on switch can make .noise read low or nan.
+     - Silently wrong estimate
+     - The estimator checks every device's contribution and stops naming the
+       device.
+     - tests/test_tracking.py; noise bench.
+
+3. Revised loop
+===============
+
+The table below lists the findings on the loop with a compensation capacitor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - An integrating loop leaves the stationary variance at kT/C.
+     - Misses both noise rows
+     - Capacitor removed, gain scheduled instead.
+     - tests/test_tracking.py (pure integrator gives kT/C); noise bench.
+   * - R2
+     - A loop can have three crossings, and the lowest has 5 to 9 degrees.
+     - Misses phase margin
+     - Every crossing at or above 25 kHz is read at each operating point.
+     - stability bench; a three-crossing case in tests/test_tracking.py.
+   * - R3
+     - tau = S(0)/(4 s2) reads tau decades short with a high loop gain.
+     - CI passes a failing circuit
+     - tau from the slowest significant closed-loop pole of FD's
+       transimpedance (vector fitting).
+     - Resonant two-pole known answer in tests/test_tracking.py.
+   * - R4
+     - The ramp couples 69 pA (6 us) and 0.41 nA (1 us) through M1's overlap
+       into FD.
+     - Overstates the reduction by 2 to 4 dB
+     - Each operating point draws M1's current from FD (see C3).
+     - noise bench prints the coupling current.
+   * - R5
+     - The capacitor's stored charge lengthened the hard reset.
+     - Erodes margin
+     - Removed with the capacitor.
+     - column bench prints vref_distance_mv.
+
+4. Gain-scheduled loop
+======================
+
+The table below lists the findings on the gain-scheduled loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A same-size replica with a gate offset cannot give the ratio.
+     - Phase margin below zero
+     - 8000 fingers of M1's own size, no offset, drawn as one instance with
+       the kit's mult so that its mismatch scales with its area.
+     - ota_block prints the replica-to-M1 conductance ratio against RST at
+       every corner (8000 at each level and corner).
+   * - S2
+     - A DC reference at the replica's return node breaks the 1 us offset.
+     - Misses offset at 1 us
+     - The replica returns to node B, held by 30 pF.
+     - offset bench at both speeds; column bench's vref_distance_mv.
+   * - S3
+     - The recycling mirror's pole-zero pair was not in the model.
+     - Misses phase margin at ff_hot
+     - model/loop.py carries the pair; alpha near 15.
+     - model/loop.py; stability bench.
+   * - S4
+     - The 1 us row is short by structure.
+     - Misses the 1 us row
+     - None found within 240 uW; the row stays pending with its best figure.
+     - noise bench; attempts in doc/failures.rst.
+   * - S5
+     - M1's mismatch spreads the phase margin across pixels.
+     - Erodes margin
+     - alpha near 15; the spread is printed.
+     - stability bench prints the margin with M1 at -1 and -2 sigma.
+
+5. Second reading of the plan
+=============================
+
+These cases were found by reading, without simulation. Each was checked with
+the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Nothing in a cascoded folded cascode sets K_max of 20; a gain of 100
+       leaves about 24 degrees.
+     - Phase margin, noise
+     - A res_high_po load from OUT to a node of the OTA's own output mirror
+       at OUT's level, not B, sets the DC gain (16.5 at tt on the first
+       cut).
+     - ota_block prints dc_gain at every corner; stability bench.
+   * - C2
+     - A recycling folded cascode gives about 660 uS at 40 uA, not 1 mS.
+     - Noise budget
+     - Budgets redone on the model at the measured gm. The kit's
+       thick-oxide NMOS reaches a gm/Id of about 20, so about 420 uS is the
+       ceiling at 40 uA.
+     - ota_block prints gm_eff_us and gm_low_us; model/loop.py.
+   * - C3
+     - Drawing Cov x slope from FD after M1 turns off keeps FD from freezing.
+     - Estimate reads about 3 dB for a perfect loop
+     - M1's current at each step is taken from the ramp transient as
+       C_FD dFD/dt - C_ov dRST/dt, which vanishes as M1 turns off.
+     - tests/test_tracking.py (coupled ramp with a known frozen variance);
+       noise bench.
+   * - C4
+     - The noise rows can pass at ss_cold with edges slower than 6 us and
+       1 us.
+     - Noise rows judged on the wrong edge
+     - The noise bench measures each edge with RSTOFF held low and fails if
+       it is longer than 6 us or 1 us; the ramp generator is compensated.
+     - noise bench (edge_6us_us, edge_1us_us); rampgen_block.
+   * - C5
+     - The sequencer cannot run a frame: no exposure, row count or row
+       advance interface.
+     - Function
+     - Inputs frame_start, expose_end, row_start and outputs row_done, busy;
+       SPEED latched at frame start only.
+     - sequencer_cosim runs two frames of two rows; the self-checking
+       sequencer bench is pending.
