@@ -57,7 +57,7 @@ xnmr     SR     G      VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=100  l=1    as
 * wide and in weak inversion, so its VGS under body effect is near the
 * mirror's and X balances near 1.55 V
 xnls     VDD    X      G     VSS  sky130_fd_pr__nfet_g5v0d10v5  w=200  l=0.5  as=58.0 ad=58.0 ps=400.58 pd=400.58
-xnlsb    G      NBIAS  VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=4    l=1    as=1.16 ad=1.16 ps=8.58   pd=8.58
+xnlsb    G      NBIAS  VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=5    l=1    as=1.45 ad=1.45 ps=10.58  pd=10.58
 
 * ---------------------------------------------------------------------------
 * gain limit
