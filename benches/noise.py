@@ -29,6 +29,8 @@ K_BOLTZMANN = 1.380649e-23
 EDGES_US = {"6us": (1, 6.0, 10.6e-6), "1us": (0, 1.0, 2.6e-6)}
 STEP_V = 0.01
 STOP_V = 1.0
+FROZEN_TAU = 100.0
+FROZEN_SHARE = 0.05
 FD = "xcore.xpixel.fd"
 
 CORE = """.include {header}
@@ -104,6 +106,39 @@ set wr_vecnames
 .end
 """
 
+M1CHECK = """noise: the kit's channel noise of M1 against kT/C
+.include {header}
+.include {netlist}
+VDD      vdd     0  {vdd}
+VRD      vrd     0  dc 1.4 ac 0
+VCOL     col     0  1.4
+VRST     rst     0  0
+VSEL     sel     0  {vdd}
+VPR      pr      0  0
+VTCK     tck     0  0
+VPD      pd      0  1.0
+IFD      {fd}  0  dc 0 ac 1
+xpixel   vdd vrd col pd pr tck rst sel 0                       pixel5t
+.control
+set num_threads=1
+set sqrnoise
+op
+ac lin 1 1meg 1meg
+let cnode = -imag(1 / v({fd})) / (2 * pi * 1e6)
+echo "cnode $&cnode" > m1check.txt
+alter ifd ac = 0
+{levels}
+.endc
+.end
+"""
+
+M1LEVEL = """alter vrst dc = {level:.3f}
+op
+noise v({fd}) vrd dec 20 1 1e12
+print onoise_total > m1_{index}.txt
+destroy all
+"""
+
 STEP = """alter vramp dc = {level:.4f}
 alter ifd dc = {current:.6e}
 op
@@ -114,6 +149,7 @@ setplot const
 ac dec 10 1 10g
 wrdata z_{index} v({fd})
 echo "{index} {level:.4f} {current:.6e}" >> steps.txt
+destroy all
 """
 
 
@@ -131,6 +167,27 @@ def ngspice(folder, name, text):
         handle.write(log)
     if result.returncode != 0 or "Error" in log or "error" in log.lower().replace("abstol", ""):
         raise NoiseBenchError(f"ngspice failed on {name}, see {name}.log")
+
+
+def m1_current(current, coupled):
+    """M1's current along the falling edge, zero once M1 has let FD go.
+
+    While the loop holds FD, M1 carries the overlap current C_ov dRST/dt.
+    After the freeze FD follows RST through the overlap, so the transient's
+    difference C_FD dFD/dt - C_ov dRST/dt is only what is left of two equal
+    terms. Drawn in .op it would push pA through a tera-ohm M1 and rail the
+    OTA, so the current is clipped at zero and set to zero from the first
+    level, after it has carried the overlap current, where it falls under
+    5 % of it.
+    """
+    current = np.clip(current, 0.0, None)
+    share = current / np.maximum(coupled, 1e-18)
+    held = np.flatnonzero(share > 0.5)
+    if len(held):
+        below = np.flatnonzero(share[held[0]:] < FROZEN_SHARE)
+        if len(below):
+            current[held[0] + below[0]:] = 0.0
+    return current
 
 
 def edge_time(time, ramp, vdd):
@@ -162,6 +219,19 @@ def main():
     print(f"cfd_ff = {c_fd * 1e15:.3f}")
     print(f"ktc_mv = {math.sqrt(ktc) * 1e3:.4f}")
 
+    # the kit's M1 noise, checked on the pixel alone as an RC node
+    check_levels = (2.6, 2.4, 2.2, 2.0, 1.8)
+    ngspice(folder, "m1check.sp", M1CHECK.format(
+        header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], vdd=vdd,
+        fd="xpixel.fd", levels="".join(M1LEVEL.format(level=v, index=k, fd="xpixel.fd")
+                                      for k, v in enumerate(check_levels))))
+    c_node = float(open(os.path.join(folder, "m1check.txt")).read().split()[1])
+    for k, level in enumerate(check_levels):
+        text = open(os.path.join(folder, f"m1_{k}.txt")).read()
+        value = float(text.split("=")[1].split()[0])
+        ratio = value / (K_BOLTZMANN * temp_k / c_node)
+        print(f"m1_noise_ratio_{int(level * 1000)}mv = {ratio:.3f}")
+
     failed_edges = []
     for label, (slow, limit_us, stop) in EDGES_US.items():
         work = os.path.join(folder, label)
@@ -184,7 +254,9 @@ def main():
         current = c_fd * np.gradient(f, t) - c_ov * np.gradient(v, t)
         levels = np.arange(vdd, STOP_V - 1e-9, -STEP_V)
         order = np.argsort(v)
-        current_at = np.interp(levels, v[order], current[order])
+        coupled = -c_ov * np.gradient(v, t)
+        current_at = m1_current(np.interp(levels, v[order], current[order]),
+                                np.interp(levels, v[order], coupled[order]))
         time_at = np.interp(levels, v[order], t[order])
         peak = np.max(np.abs(current_at))
         print(f"coupling_{label}_pa = {c_ov * np.median(-np.gradient(v, t)[v > 1.5]) * 1e12:.2f}")
@@ -199,6 +271,11 @@ def main():
             s2.append(tracking.variance(freq, total))
             freq, z = tracking.read_ac_table(os.path.join(work, f"z_{k}"))
             tau.append(tracking.slowest_pole(freq, z)[0])
+        # below the last step FD must already be frozen for the rest of the edge
+        left = edge - (time_at[-1] - time_at[0])
+        if tau[-1] < FROZEN_TAU * left:
+            raise NoiseBenchError(f"{label}: FD is not frozen at RST = {levels[-1]:.2f} V "
+                                  f"(tau {tau[-1]:.3g} s against {left:.3g} s of edge left)")
         frozen = tracking.track(time_at - time_at[0], np.array(s2), np.array(tau))
         print(f"reduction_{label}_db = {tracking.reduction_db(ktc, frozen):.3f}")
         print(f"frozen_{label}_mv = {math.sqrt(frozen) * 1e3:.4f}")

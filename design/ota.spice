@@ -15,8 +15,8 @@ xnref    NBIAS  NBIAS  VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2    l=1    as
 xpcas    NCAS   IBIAS  VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=0.6  l=4    as=0.17 ad=0.17 ps=1.78   pd=1.78
 * long diode, one VGS plus about 0.3 V for the output mirror cascodes
 xncas    NCAS   NCAS   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=6    as=0.29 ad=0.29 ps=2.58   pd=2.58
-* tail, 25 units, near weak inversion for a small VDS,sat
-xntail   TAIL   NBIAS  VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=50   l=1    as=14.5 ad=14.5 ps=100.58 pd=100.58
+* tail, 23 units, near weak inversion for a small VDS,sat
+xntail   TAIL   NBIAS  VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=46   l=1    as=13.3 ad=13.3 ps=92.58  pd=92.58
 
 * ---------------------------------------------------------------------------
 * input quad, 120 um2 each, one instance a device for mismatch
@@ -54,17 +54,17 @@ xncr     OUT    NCAS   SR    VSS  sky130_fd_pr__nfet_g5v0d10v5  w=10   l=1    as
 * weak inversion, so that X stays near 1/gm and RGAIN takes little signal
 xnml     SL     G      VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=100  l=1    as=29.0 ad=29.0 ps=200.58 pd=200.58
 xnmr     SR     G      VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=100  l=1    as=29.0 ad=29.0 ps=200.58 pd=200.58
-* wide and in weak inversion, so its VGS under body effect is near the
-* mirror's and X balances near 1.55 V
-xnls     VDD    X      G     VSS  sky130_fd_pr__nfet_g5v0d10v5  w=200  l=0.5  as=58.0 ad=58.0 ps=400.58 pd=400.58
-xnlsb    G      NBIAS  VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=5    l=1    as=1.45 ad=1.45 ps=10.58  pd=10.58
+* 1 uA, sized so that its VGS under body effect puts X near 1.55 V at tt
+xnls     VDD    X      G     VSS  sky130_fd_pr__nfet_g5v0d10v5  w=20   l=0.5  as=5.8  ad=5.8  ps=40.58  pd=40.58
+xnlsb    G      NBIAS  VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2    l=1    as=0.58 ad=0.58 ps=4.58   pd=4.58
 
 * ---------------------------------------------------------------------------
 * gain limit
 * ---------------------------------------------------------------------------
 * The mirror doubles the conductance of RGAIN, so OUT sees RGAIN / 2 and the
-* open-loop gain is about gm RGAIN / 2, near 20 at every corner.
-xrgain   OUT    X      VSS        sky130_fd_pr__res_high_po     w=0.35 l=100
+* open-loop gain is about gm RGAIN / 2. It is held near 16 at tt because the
+* loop's phase margin where the replica hands over falls as this gain rises.
+xrgain   OUT    X      VSS        sky130_fd_pr__res_high_po     w=0.35 l=90
 
 * ---------------------------------------------------------------------------
 * gain-schedule replica of the pixel reset transistor
