@@ -31,7 +31,7 @@ RSLOW   SLOWS    SLOW     1k
 ROFF    OFFS     OFF      1k
 
 * RST line, replica gates and wiring
-CLOAD   OUT      0        8.3p
+CLOAD   OUT      0        6.7p
 
 XDUT    IN SLOW OFF OUT IBIAS VDDR 0 rampgen
 
