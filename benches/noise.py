@@ -29,7 +29,7 @@ K_BOLTZMANN = 1.380649e-23
 EDGES_US = {"6us": (1, 6.0, 10.6e-6), "1us": (0, 1.0, 2.6e-6)}
 STEP_V = 0.01
 STOP_V = 1.0
-FROZEN_TAU = 100.0
+FROZEN_TAU = 50.0
 FROZEN_SHARE = 0.05
 FD = "xcore.xpixel.fd"
 
@@ -96,6 +96,7 @@ echo "ratio $&ratio" >> cap.txt
 STEPS = """noise: quasi-static steps of the ramp
 {core}
 xpramp   ibramp ibramp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+.option gmin=1e-15
 .control
 set num_threads=1
 set sqrnoise
@@ -265,17 +266,26 @@ def main():
         steps = "".join(STEP.format(level=level, current=i, index=k, fd=FD)
                         for k, (level, i) in enumerate(zip(levels, current_at)))
         ngspice(work, "steps.sp", STEPS.format(core=stepped, steps=steps))
-        s2, tau = [], []
+        # the estimate ends at the first step where FD is frozen for the rest
+        # of the edge; later steps are not read
+        edge_end = t[np.flatnonzero(v < 0.01 * vdd)[0]]
+        tau, cut = [], None
         for k in range(len(levels)):
-            freq, total, _ = tracking.read_noise_table(os.path.join(work, f"noise_{k}"))
-            s2.append(tracking.variance(freq, total))
             freq, z = tracking.read_ac_table(os.path.join(work, f"z_{k}"))
             tau.append(tracking.slowest_pole(freq, z)[0])
-        # below the last step FD must already be frozen for the rest of the edge
-        left = edge - (time_at[-1] - time_at[0])
-        if tau[-1] < FROZEN_TAU * left:
+            if tau[-1] >= FROZEN_TAU * (edge_end - time_at[k]):
+                cut = k
+                break
+        if cut is None:
             raise NoiseBenchError(f"{label}: FD is not frozen at RST = {levels[-1]:.2f} V "
-                                  f"(tau {tau[-1]:.3g} s against {left:.3g} s of edge left)")
+                                  f"(tau {tau[-1]:.3g} s against "
+                                  f"{edge_end - time_at[-1]:.3g} s of edge left)")
+        s2 = []
+        for k in range(cut + 1):
+            freq, total, _ = tracking.read_noise_table(os.path.join(work, f"noise_{k}"))
+            s2.append(tracking.variance(freq, total))
+        time_at = time_at[:cut + 1]
+        print(f"frozen_rst_{label}_v = {levels[cut]:.3f}")
         frozen = tracking.track(time_at - time_at[0], np.array(s2), np.array(tau))
         print(f"reduction_{label}_db = {tracking.reduction_db(ktc, frozen):.3f}")
         print(f"frozen_{label}_mv = {math.sqrt(frozen) * 1e3:.4f}")

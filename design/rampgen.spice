@@ -70,9 +70,9 @@ XMFT1   N1    TOP   N3    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4    l=0.5 as=1.2
 XMFB1   N1    BOT   N3    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4    l=0.5 as=1.2  ad=1.2  ps=8.6  pd=8.6
 XMLB    N3    NX    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=6   as=0.15 ad=0.15 ps=1.6  pd=1.6  mult=15 m=15    ; 6 us fast
 XMSS    N1    SLOWB N2    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=10   l=0.5 as=3    ad=3    ps=20.6 pd=20.6
-XMLC    N2    NX    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=6   as=0.15 ad=0.15 ps=1.6  pd=1.6  mult=29 m=29    ; 1 us slow, with XMLA
+XMLC    N2    NX    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=6   as=0.15 ad=0.15 ps=1.6  pd=1.6  mult=36 m=36    ; 1 us slow, with XMLA
 XMLE    N2    NX    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=12  as=0.15 ad=0.15 ps=1.6  pd=1.6                   ; about half a unit, trims the 1 us edge
 XMFB2   N2    BOT   N4    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=10   l=0.5 as=3    ad=3    ps=20.6 pd=20.6
-XMLD    N4    NX    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=6   as=0.15 ad=0.15 ps=1.6  pd=1.6  mult=124 m=124  ; 1 us bottom, with XMLB
+XMLD    N4    NX    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=6   as=0.15 ad=0.15 ps=1.6  pd=1.6  mult=150 m=150  ; 1 us bottom, with XMLB
 
 .ends rampgen

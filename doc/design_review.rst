@@ -182,6 +182,8 @@ The table below lists the findings on the gain-scheduled loop.
      - The 1 us row is short by structure.
      - Misses the 1 us row
      - None found within 240 uW; the row stays pending with its best figure.
+       The 1 us edge's top now falls at 1.5 times its window slope, because
+       the replica's charge release on a faster top moved the reset level.
      - noise bench; attempts in doc/failures.rst.
    * - S5
      - M1's mismatch spreads the phase margin across pixels.
@@ -208,17 +210,19 @@ the shortest run that shows it.
      - Nothing in a cascoded folded cascode sets K_max of 20; a gain of 100
        leaves about 24 degrees.
      - Phase margin, noise
-     - A res_high_po load from OUT to a node of the OTA's own output mirror
-       at OUT's level, not B, sets the DC gain (16.5 at tt on the first
-       cut).
+     - A res_high_po resistor (0.35/90) from OUT to the output mirror's input
+       node X, which sits at OUT's level and near 1/gm, sets the DC gain:
+       16.4 at tt, 16.4 at ss_cold and 16.5 at ff_hot with each corner's
+       bias. It draws no DC current at balance and is not tied to B.
      - ota_block prints dc_gain at every corner; stability bench.
    * - C2
      - A recycling folded cascode gives about 660 uS at 40 uA, not 1 mS.
      - Noise budget
-     - Budgets redone on the model at the measured gm. The kit's
-       thick-oxide NMOS reaches a gm/Id of about 20, so about 420 uS is the
-       ceiling at 40 uA.
-     - ota_block prints gm_eff_us and gm_low_us; model/loop.py.
+     - Budgets redone on model/loop.py at the measured gm. The kit's
+       thick-oxide NMOS reaches a gm/Id of about 20 here, so the OTA gives
+       321 uS at 39.8 uA. The noise rows stay pending (doc/failures.rst,
+       section 4).
+     - ota_block prints gm_low_us and gm_eff_us; model/loop.py.
    * - C3
      - Drawing Cov x slope from FD after M1 turns off keeps FD from freezing.
      - Estimate reads about 3 dB for a perfect loop

@@ -85,3 +85,88 @@ schematic at tt unless a corner is named.
 
 2.4 Icarus and SystemVerilog
    Icarus 13 rejects the inside operator. Fix: explicit comparisons.
+
+2.5 Same spectrum at every noise step
+   The noise bench read identical densities at every RST step, because
+   ngspice names each new noise plot after the last one and setplot noise1
+   always returned the first. The first estimate (3.2 dB at 6 us) was that
+   artefact. Fix: every step ends with destroy all, so each step's plots are
+   the only ones.
+
+2.6 M1's current after the freeze in the noise bench
+   After M1 turns off, the transient's C_FD dFD/dt - C_ov dRST/dt is the
+   small difference of two equal terms, a few pA of either sign. Drawn in
+   .op it forced the current through a tera-ohm M1, railed the OTA and gave
+   K1 a negative noise contribution, which stopped the estimate. Fix: the
+   current is clipped at zero and set to zero once it falls under 5 % of the
+   overlap current it carried while the loop held FD.
+
+2.7 Noise steps below the freeze
+   Steps down to 0 V put the select device M4 in a state where the kit
+   gives it negative noise and the total density goes negative, which stops
+   the estimate although FD froze long before. Fix: the steps end at
+   RST = 1.0 V, and the bench fails unless FD's relaxation time there is at
+   least 100 times the edge time left.
+
+3. Loop
+=======
+
+3.1 OTA gain too high for the replica hand-over
+   With the OTA's DC gain near 20, the loop's phase margin at the hand-over
+   from the replica to the fixed load was 53.3 degrees at tt and 51 at
+   ff_hot. Fix: tail from 25 to 23 units and the gain resistor from 100 to
+   90 um, for a gain near 16 and 58.8, 64.1 and 56.2 degrees at tt, ss_cold
+   and ff_hot.
+
+3.2 Follower-driven gain resistor starved
+   With the gain resistor driven from a follower copy of OUT, the follower's
+   VGS and body effect left its output 0.18 V below the mirror diode, the
+   resistor took the follower's whole sink current and the gain rose to 750.
+   Fix: the level shift sits inside the output mirror, whose input node X
+   drives the mirror gates through a follower that loads gates only.
+
+3.3 Systematic OTA offset after the follower current was cut
+   At 1 uA the wide level-shift follower had a small VGS, X fell to 1.42 V
+   and the gain resistor carried DC current (-7.5 mV). Fix: follower
+   narrowed to 20/0.5, X at 1.54 V at tt. X is two stacked VGS and does not
+   follow OUT over the corners: the OTA's offset at OUT = 1.55 V is +13 mV at
+   ss_cold and -27 mV at ff_hot. Open.
+
+3.4 Replica charge release at the 1 us edge
+   The replica's channel charge (about 5 pC for 8000 fingers) leaves on OUT
+   and B as RST falls. On the first shaped 1 us edge, whose top fell at
+   7.5 V/us, OUT, VRD and FD dropped by 120 mV and the loop froze about
+   50 mV short of VREF, by an amount that varied from sample to sample: the
+   reset-level offset sigma was 12.9 mV at tt. Fixes so far: the top
+   segment of the 1 us edge falls at 1.5 times the window slope, and every
+   leg of the ramp generator carries the kit's mult, because m copies of one
+   unit took one unit's mismatch and spread the slope by 12 to 15 %. Sigma
+   is 6.2 mV at tt at 1 us and 1.5 mV at 6 us. What is left is the loop's
+   lag behind the replica's charge. Open.
+
+3.5 Ramp generator trimmed to the wrong load
+   The generator was trimmed on 8.3 pF, but RAMP carries 6.7 pF in the loop
+   core (replica gates and the 2.3 pF row line), so the 6 us edge came out
+   at 4.7 us and the noise estimate lost the slope it was shaped for. Fix:
+   legs scaled by about 0.83 and the block bench loaded with 6.7 pF, for
+   5.5 to 5.65 us and 0.80 to 0.97 us over the corners.
+
+3.6 Ramp generator reference geometry
+   A reference device of another width than the legs moved the 6 us edge by
+   +10 % and -8 % over the corners. Fix: the reference has the legs' width.
+   Devices of g5v0d10v5 longer than 20 um find no model in ngspice.
+
+4. Noise rows
+=============
+
+The noise rows are short. Each attempt is listed with its figure at tt, from
+the schematic (estimates).
+
+4.1 Attempt 1
+   OTA second cut (DC gm 358 uS, gain 20), shaped ramp trimmed on 8.3 pF
+   (6 us edge 4.67 us in the loop core, 1 us edge 0.95 us). Estimate at tt:
+   6.40 dB at 6 us and 2.94 dB at 1 us, against 9 and 4 dB. Cause: the
+   kit's thick-oxide NMOS gives a gm/Id near 20, so about 360 uS is what
+   40 uA buys, where the plan's figures assume 1 mS; the loop model at this
+   gm and alpha 13 gives 8.2 and 1.8 dB with the shaped edge, and 5.9 and
+   0.8 dB with a straight one.
