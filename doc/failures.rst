@@ -170,3 +170,25 @@ the schematic (estimates).
    40 uA buys, where the plan's figures assume 1 mS; the loop model at this
    gm and alpha 13 gives 8.2 and 1.8 dB with the shaped edge, and 5.9 and
    0.8 dB with a straight one.
+
+4.2 Attempt 2
+   OTA third cut (DC gm 321 uS, gain 16.4, loop phase margin 55 degrees or
+   more at every corner), ramp generator trimmed to the loop core's RAMP
+   load (6 us edge 5.58 to 5.72 us, 1 us edge 0.88 to 0.94 us in the loop
+   core), noise steps ending where FD is frozen. Estimates: 7.34, 5.86 and
+   7.98 dB at 6 us and 3.00, 2.48 and 3.00 dB at 1 us (tt, ss_cold,
+   ff_hot). The gain that bought the phase margin costs noise, and gm is
+   capped as in attempt 1. Note that the bench's check of the kit's M1 as an
+   RC node reads 0.44 to 0.60 of kT/C between RST = 2.0 and 2.2 V at
+   ss_cold, where M1 turns off, so the ss_cold estimate is optimistic by up
+   to that factor; at tt and ff_hot the check reads 1.0 to 1.1.
+
+4.3 Remaining route
+   A third attempt has not been made. The model's analysis points at loop
+   bandwidth (gm) as the lever: with K_max 20, a 15 MHz mirror pole, 0.8 pF
+   of replica and the shaped edge it gives 9.2 dB at tt for 420 uS (alpha
+   12) and 11.0 dB for 1 mS (alpha 15). Within 40 uA
+   the thick-oxide input pair gives about 330 uS, so the 6 us row needs
+   either more OTA current than the power row allows or an input stage
+   with more gm per current. The 1 us row is short by structure
+   (design review S4).
