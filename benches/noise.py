@@ -10,9 +10,12 @@
 2. RST is stepped as a DC source. At each step that current is drawn from
    FD, .noise gives FD's density with every device's part, and a 1 A AC
    current into FD gives its transimpedance.
-3. The variance is tracked along the edge (model/tracking.py) and compared
-   with kT/C_FD, C_FD measured at FD with M1 off.
-Every figure printed here is an estimate.
+3. The variance is tracked along the edge (model/tracking.py) up to the
+   first step where FD's relaxation time is 50 times the edge time left,
+   and compared with kT/C_FD, C_FD measured at FD with M1 off.
+The kit's channel noise of M1 is checked on the pixel alone as an RC node
+and printed as m1_noise_ratio beside the estimate. Every figure printed
+here is an estimate.
 """
 
 import math

@@ -63,6 +63,23 @@ schematic at tt unless a corner is named.
    With minimum M1 source area C_FD was 2.5 fF. Fix: the FD junction is
    drawn at 3.5 um2, which gives 4.6 fF.
 
+1.12 Ramp reference loop oscillated
+   A threshold-referenced current loop in the ramp generator had its
+   dominant pole at a high-impedance node with a large mirror capacitor and
+   oscillated. Fix: a diode stack and a follower onto the resistor, with no
+   loop.
+
+1.13 Window detectors of the ramp generator
+   A long (L = 20 um) sensing gate coupled OUT's fall through its channel
+   charge, so the 1 us edge was never shaped, and three-device NMOS stacks
+   put the threshold above VDD through body effect. Fix: a short sensing
+   device over a PMOS diode in its own well for the top, and an NMOS over a
+   wide weak-inversion diode for the bottom.
+
+1.14 Ramp reference following VDD
+   PMOS mirrors with L = 4 um made the reference move by 11 % at ff_hot.
+   Fix: L = 12 um.
+
 2. Benches
 ==========
 
@@ -83,17 +100,23 @@ schematic at tt unless a corner is named.
    negative and the first C_FD came out negative. Fix: the sign is taken
    from the source's direction.
 
-2.4 Icarus and SystemVerilog
+2.4 Estimator's pole significance
+   With a 5 % share as the threshold for a significant pole, the estimate
+   read up to 1.1 dB more than the exact covariance of the model loop,
+   because the held node B's slow pole sat near the threshold. Fix: 1 %,
+   with a test against the exact propagation.
+
+2.5 Icarus and SystemVerilog
    Icarus 13 rejects the inside operator. Fix: explicit comparisons.
 
-2.5 Same spectrum at every noise step
+2.6 Same spectrum at every noise step
    The noise bench read identical densities at every RST step, because
    ngspice names each new noise plot after the last one and setplot noise1
    always returned the first. The first estimate (3.2 dB at 6 us) was that
    artefact. Fix: every step ends with destroy all, so each step's plots are
    the only ones.
 
-2.6 M1's current after the freeze in the noise bench
+2.7 M1's current after the freeze in the noise bench
    After M1 turns off, the transient's C_FD dFD/dt - C_ov dRST/dt is the
    small difference of two equal terms, a few pA of either sign. Drawn in
    .op it forced the current through a tera-ohm M1, railed the OTA and gave
@@ -101,7 +124,7 @@ schematic at tt unless a corner is named.
    current is clipped at zero and set to zero once it falls under 5 % of the
    overlap current it carried while the loop held FD.
 
-2.7 Noise steps below the freeze
+2.8 Noise steps below the freeze
    Steps down to 0 V put the select device M4 in a state where the kit
    gives it negative noise and the total density goes negative, which stops
    the estimate although FD froze long before. Fix: the steps end at
@@ -155,6 +178,14 @@ schematic at tt unless a corner is named.
    A reference device of another width than the legs moved the 6 us edge by
    +10 % and -8 % over the corners. Fix: the reference has the legs' width.
    Devices of g5v0d10v5 longer than 20 um find no model in ngspice.
+
+3.7 Supply bookkeeping at ss_cold in the column bench (open)
+   At ss_cold the column bench reads a steady reverse current of 0.24 to
+   0.69 mA into the VDD and rest-of-column supply sources in quiet parts of
+   the run, and none of the bench's other sources accounts for it, so the
+   printed power there is negative. The same bench gives 232 to 272 uW at
+   tt, and power is a row at tt only. Settling is read from the column line
+   and is not affected. The cause has not been found.
 
 4. Noise rows
 =============

@@ -34,11 +34,42 @@ The loop core (dashed in the plan) is the pixel, the OTA, K1, K2 and the column 
 
 ## 2 Results
 
-The table below gives every locked row of the specification at tt, from the schematic with estimated wire
-loads. No block is drawn yet, so no figure is from an extracted layout. Noise figures are estimates from
-.noise at operating points along the ramp, integrated by model/tracking.py. RESULTS_SOURCE
+Every figure below is from the schematic with estimated wire loads, because no block is drawn yet. Noise
+figures are estimates from .noise at operating points along the ramp, integrated by model/tracking.py. They
+come from the whole sign-off run of 2026-12-20 (`.ci/run` on a clean clone, `signoff run
+signoff/alpine_hush.toml`, whose build/signoff/alpine_hush/spec/values.csv holds every corner's value). The
+table lists every locked row with its limit, the figure at tt and the worst corner.
 
-RESULTS_TABLE
+| Row | Limit | At tt | Worst corner | Source | Status |
+| --- | --- | --- | --- | --- | --- |
+| noise_reduction_6us (estimate) | 9 dB or more | 7.34 dB | 5.86 dB, ss_cold | schematic | pending |
+| noise_reduction_1us (estimate) | 4 dB or more | 3.00 dB | 2.48 dB, ss_cold | schematic | pending |
+| noise_reduction_6us_stretch (estimate) | 15 dB or more, tt | 7.34 dB | | schematic | stretch, missed |
+| offset_sigma, 30 samples | 2 mV or less | 6.21 mV (1 us), 1.39 mV (6 us) | 6.21 mV, tt 1 us | schematic | pending |
+| offset_sigma_stretch | 1 mV or less, tt | 6.21 mV | | schematic | stretch, missed |
+| phase_margin | 55 degrees or more | 58.8 degrees | 56.2 degrees, ff_hot | schematic | met |
+| bias_startup | 10 us or less | 0.25 us | 0.27 us, ss_cold | schematic | met |
+| column_function_tt | 1000 ns or less, tt | 434 ns | | schematic | met |
+| settle | 1000 ns or less | 434 ns | 434 ns, tt | schematic | met |
+| power | 240 uW or less, tt | 272 uW (1 us), 232 uW (6 us) | | schematic | pending |
+| model_agreement | 1.5 dB or less | not built | | | pending |
+| sequencer_bench, sequencer_reset | 0 | not built | | | pending |
+| sequencer_setup_slack, hold_slack, route | 0 or better | not built | | | pending |
+
+The stability bench also prints the margin with the pixel's M1 shifted against the OTA's replica by -1 and
+-2 sigma of its threshold mismatch: 52.4 and 45.0 degrees at tt, 50.7 and 44.6 at ff_hot. The reset loop
+brings the column line to within 11.7 mV of VREF by the end of the hard reset at tt. The noise bench's check
+of the kit's M1 channel noise as an RC node reads 1.0 to 1.1 of kT/C where M1 turns off at tt and ff_hot, but
+0.44 to 0.60 at ss_cold, so the ss_cold noise estimate is optimistic by up to that factor.
+
+The loop model (model/loop.py), run at the design point (gm 321 uS, K_max 16.4, alpha 13.3, shaped edge),
+gives 7.48 dB at 6 us and 1.61 dB at 1 us at tt, against the transistor estimates of 7.34 and 3.00 dB. It
+reproduces the plan's loop table within 1 dB and 5 degrees (tests/test_loop.py).
+
+The whole run took about 41 minutes on 8 cores, 2312 s of it in the specification benches (the column
+bench's twelve transients and the offset bench's 180 mismatch runs dominate). The column bench's supply
+currents at ss_cold show a steady reverse current into the supply sources, so its printed power there is
+negative and not a figure; power is a row at tt only, and the cause is open (doc/failures.rst).
 
 ## 3 Use
 
