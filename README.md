@@ -66,8 +66,9 @@ The loop model (model/loop.py), run at the design point (gm 321 uS, K_max 16.4, 
 gives 7.48 dB at 6 us and 1.61 dB at 1 us at tt, against the transistor estimates of 7.34 and 3.00 dB. It
 reproduces the plan's loop table within 1 dB and 5 degrees (tests/test_loop.py).
 
-The whole run took about 41 minutes on 8 cores, 2312 s of it in the specification benches (the column
-bench's twelve transients and the offset bench's 180 mismatch runs dominate). The column bench's supply
+The whole run took 41 and 52 minutes in two runs on 8 cores, 2312 s and 2843 s of it in the specification
+benches (the column bench's twelve transients and the offset bench's 180 mismatch runs dominate). On a
+2-core machine it would exceed CI's two hours. The column bench's supply
 currents at ss_cold show a steady reverse current into the supply sources, so its printed power there is
 negative and not a figure; power is a row at tt only, and the cause is open (doc/failures.rst).
 
