@@ -8,11 +8,11 @@
 // hold stops the clock, so the measured signal phase can be stretched.
 module column_rows (
     input  logic [6:0]  controls,
-    output logic [12:0] outputs
+    output logic [13:0] outputs
 );
 
     logic clk, reset_n, frame_start, expose_end, row_start, speed, hold;
-    logic pr, tck, sel, rstc, rstoff, k1, k2, shs, shr, slow, row_done, busy;
+    logic pr, tck, sel, rstc, rstoff, k1, k2, shs, shr, slow, otaen, row_done, busy;
     logic row;
 
     assign {clk, reset_n, frame_start, expose_end, row_start, speed, hold} = controls;
@@ -36,6 +36,7 @@ module column_rows (
         .shs         (shs),
         .shr         (shr),
         .slow        (slow),
+        .otaen       (otaen),
         .row_done    (row_done),
         .busy        (busy)
     );
@@ -46,6 +47,6 @@ module column_rows (
         else if (row_done) row <= ~row;
 
     assign outputs = {pr, tck, sel & ~row, sel & row, rstc, rstoff,
-                      k1, k2, shs, shr, slow, row_done, row};
+                      k1, k2, shs, shr, slow, otaen, row_done, row};
 
 endmodule

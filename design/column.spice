@@ -7,18 +7,18 @@
 * estimates.
 
 .subckt column VDD VDDL VSS VREF COL VRD PD RST RAMP PR TCK SEL SELB
-+              OUTSIG OUTRST PRL TCKL SELL RSTCL RSTOFFL K1L K2L SHSL SHRL SLOWL
++              OUTSIG OUTRST PRL TCKL SELL RSTCL RSTOFFL K1L K2L SHSL SHRL SLOWL OTAENL
 
 * ---------------------------------------------------------------------------
 * loop core
 * ---------------------------------------------------------------------------
 xcore    VDD VSS VREF COL VRD PD PR TCK RST RAMP SEL K1 K1B K2 K2B
-+        IBRAMP IBSHS IBSHR                                   loopcore
++        OTAEN OTAENB B IBRAMP IBSHS IBSHR                    loopcore
 
 * ---------------------------------------------------------------------------
 * ramp generator and sample-holds
 * ---------------------------------------------------------------------------
-xramp    RSTC  SLOW  RSTOFF  RAMP  IBRAMP  VDD  VSS           rampgen
+xramp    RSTC  SLOW  RSTOFF  RAMP  IBRAMP  B  VDD  VSS        rampgen
 xshs     COL  SHS  SHSB  OUTSIG  IBSHS  VDD  VSS              samplehold
 xshr     COL  SHR  SHRB  OUTRST  IBSHR  VDD  VSS              samplehold
 
@@ -53,5 +53,8 @@ cwshs    SHS     VSS  10f
 cwshsb   SHSB    VSS  10f
 cwshr    SHR     VSS  10f
 cwshrb   SHRB    VSS  10f
+cwotaen  OTAEN   VSS  10f
+cwotaenb OTAENB  VSS  10f
+cwb      B       VSS  10f
 
 .ends column

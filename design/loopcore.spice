@@ -8,13 +8,13 @@
 * driver passes to RST. The OTA's replica follows RAMP in every row.
 
 .subckt loopcore VDD VSS VREF COL VRD PD PR TCK RST RAMP SEL K1 K1B K2 K2B
-+                IBRAMP IBSHS IBSHR
++                OTAEN OTAENB B IBRAMP IBSHS IBSHR
 
 * ---------------------------------------------------------------------------
 * blocks
 * ---------------------------------------------------------------------------
 xpixel   VDD  VRD  COL  PD  PR  TCK  RST  SEL  VSS          pixel5t
-xota     VREF COL  OTAOUT  RAMP  IBOTA  VDD  VSS            ota
+xota     VREF COL  OTAOUT  RAMP  B  IBOTA  OTAEN  OTAENB  VDD  VSS  ota
 xk1      OTAOUT  VRD  K1  K1B  VDD  VSS                     tgate
 xk2      VDD     VRD  K2  K2B  VDD  VSS                     tgate
 xload    COL  IBOTA  IBRAMP  IBSHS  IBSHR  VDD  VSS         colload

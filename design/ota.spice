@@ -2,7 +2,7 @@
 * ota.spice  recycling folded-cascode OTA with gain-scheduling replica
 * ---------------------------------------------------------------------------
 
-.subckt ota INP INN OUT RAMP IBIAS VDD VSS
+.subckt ota INP INN OUT RAMP B IBIAS EN ENB VDD VSS
 
 * ---------------------------------------------------------------------------
 * bias
@@ -15,8 +15,11 @@ xnref    NBIAS  NBIAS  VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2    l=1    as
 xpcas    NCAS   IBIAS  VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=0.6  l=4    as=0.17 ad=0.17 ps=1.78   pd=1.78
 * long diode, one VGS plus about 0.3 V for the output mirror cascodes
 xncas    NCAS   NCAS   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=6    as=0.29 ad=0.29 ps=2.58   pd=2.58
+* enable switches the tail gate only, so the reference keeps running
+xnen     NTG    EN     NBIAS VSS  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  as=0.29 ad=0.29 ps=2.58   pd=2.58
+xnoff    NTG    ENB    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  as=0.29 ad=0.29 ps=2.58   pd=2.58
 * tail, 23 units, near weak inversion for a small VDS,sat
-xntail   TAIL   NBIAS  VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=46   l=1    as=13.3 ad=13.3 ps=92.58  pd=92.58
+xntail   TAIL   NTG    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=46   l=1    as=13.3 ad=13.3 ps=92.58  pd=92.58
 
 * ---------------------------------------------------------------------------
 * input quad, 120 um2 each, one instance a device for mismatch

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * rampgen.spice  compensated, shaped reset-gate ramp driver
 * ---------------------------------------------------------------------------
-.subckt rampgen IN SLOW OFF OUT IBIAS VDD VSS
+.subckt rampgen IN SLOW OFF OUT IBIAS REF VDD VSS
 
 * ---------------------------------------------------------------------------
 * reference

@@ -21,6 +21,7 @@ module sequencer (
     output logic shs,
     output logic shr,
     output logic slow,
+    output logic otaen,
     output logic row_done,
     output logic busy
 );
@@ -31,6 +32,7 @@ module sequencer (
     localparam int TCK_CLOCKS        = 50;
     localparam int SIGNAL_CLOCKS     = 49;
     localparam int HARD_RESET_CLOCKS = 50;
+    localparam int PRIME_CLOCKS      = 150;
     localparam int RAMP_FAST_CLOCKS  = 59;
     localparam int RAMP_SLOW_CLOCKS  = 349;
     localparam int RESET_READ_CLOCKS = 74;
@@ -41,6 +43,7 @@ module sequencer (
 
     typedef enum logic [2:0] {
         FRAME_IDLE,
+        FRAME_PRIME,
         FRAME_PR,
         FRAME_EXPOSE,
         FRAME_TCK,
@@ -53,6 +56,8 @@ module sequencer (
 
     // Every row output is decoded from this one register, so K1 and K2
     // cannot be on together and SHS or SHR cannot track while K1 is on.
+    // A priming row enters at ROW_K2_OFF and leaves after ROW_K2_ON, so it
+    // has a long hard reset and no samples.
     typedef enum logic [3:0] {
         ROW_IDLE,
         ROW_SIGNAL,
@@ -73,23 +78,35 @@ module sequencer (
     row_t       row, row_next;
     logic [8:0] row_count, row_count_next;
     logic       slow_next;
+    logic       priming, priming_next;
+    logic       after_prime, after_prime_next;
 
     wire row_idle = (row == ROW_IDLE);
-    wire frame_go = frame_start && row_idle && frame != FRAME_PR && frame != FRAME_TCK;
+    wire frame_go = frame_start && row_idle && frame != FRAME_PR && frame != FRAME_TCK
+                    && frame != FRAME_PRIME;
     wire row_go   = row_start && row_idle && frame == FRAME_READ;
+    wire prime_go = frame == FRAME_PRIME && row_idle && !priming;
 
     // frame sequence
     always_comb begin
         frame_next       = frame;
         frame_count_next = frame_count;
         slow_next        = slow;
+        after_prime_next = after_prime;
 
+        // B is primed by a long hard reset after RESET_N and at every frame start
         if (frame_go) begin
-            frame_next       = FRAME_PR;
-            frame_count_next = 6'(PR_CLOCKS - 1);
+            frame_next       = FRAME_PRIME;
+            after_prime_next = 1'b1;
             slow_next        = speed;
         end else begin
             case (frame)
+                FRAME_PRIME:
+                    if (priming && row == ROW_K2_ON) begin
+                        if (after_prime) frame_next = FRAME_PR;
+                        else frame_next = FRAME_IDLE;
+                        frame_count_next = 6'(PR_CLOCKS - 1);
+                    end
                 FRAME_PR:
                     if (frame_count == 0) frame_next = FRAME_EXPOSE;
                     else frame_count_next = frame_count - 1'b1;
@@ -110,10 +127,14 @@ module sequencer (
     always_comb begin
         row_next       = row;
         row_count_next = row_count;
+        priming_next   = priming;
 
         case (row)
             ROW_IDLE:
-                if (row_go) begin
+                if (prime_go) begin
+                    row_next     = ROW_K2_OFF;
+                    priming_next = 1'b1;
+                end else if (row_go) begin
                     row_next       = ROW_SIGNAL;
                     row_count_next = 9'(SIGNAL_CLOCKS - 1);
                 end
@@ -126,7 +147,7 @@ module sequencer (
                 row_next = ROW_K1_ON;
             ROW_K1_ON: begin
                 row_next       = ROW_HARD_RESET;
-                row_count_next = 9'(HARD_RESET_CLOCKS - 1);
+                row_count_next = priming ? 9'(PRIME_CLOCKS - 1) : 9'(HARD_RESET_CLOCKS - 1);
             end
             ROW_HARD_RESET:
                 if (row_count == 0) begin
@@ -142,10 +163,14 @@ module sequencer (
                 row_next = ROW_K1_OFF;
             ROW_K1_OFF:
                 row_next = ROW_K2_ON;
-            ROW_K2_ON: begin
-                row_next       = ROW_RESET_READ;
-                row_count_next = 9'(RESET_READ_CLOCKS - 1);
-            end
+            ROW_K2_ON:
+                if (priming) begin
+                    row_next     = ROW_IDLE;
+                    priming_next = 1'b0;
+                end else begin
+                    row_next       = ROW_RESET_READ;
+                    row_count_next = 9'(RESET_READ_CLOCKS - 1);
+                end
             ROW_RESET_READ:
                 if (row_count == 0) row_next = ROW_RESET_HOLD;
                 else row_count_next = row_count - 1'b1;
@@ -160,11 +185,14 @@ module sequencer (
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            frame       <= FRAME_IDLE;
+            frame       <= FRAME_PRIME;
             frame_count <= '0;
             row         <= ROW_IDLE;
             row_count   <= '0;
             slow        <= 1'b0;
+            priming     <= 1'b0;
+            after_prime <= 1'b0;
+            otaen       <= 1'b0;
             pr          <= 1'b0;
             tck         <= 1'b0;
             sel         <= 1'b0;
@@ -182,6 +210,8 @@ module sequencer (
             row         <= row_next;
             row_count   <= row_count_next;
             slow        <= slow_next;
+            priming     <= priming_next;
+            after_prime <= after_prime_next;
 
             pr     <= (frame_next == FRAME_PR);
             tck    <= (frame_next == FRAME_TCK);
@@ -194,10 +224,13 @@ module sequencer (
                       (row_next == ROW_RAMP)       || (row_next == ROW_RAMP_OFF);
             rstc   <= (row_next == ROW_HARD_RESET);
             rstoff <= (row_next == ROW_RAMP_OFF);
+            otaen  <= (row_next == ROW_K2_OFF)     || (row_next == ROW_K1_ON)       ||
+                      (row_next == ROW_HARD_RESET) || (row_next == ROW_RAMP)        ||
+                      (row_next == ROW_RAMP_OFF);
             shs    <= (row_next == ROW_SIGNAL);
             shr    <= (row_next == ROW_RESET_READ);
 
-            row_done <= (row == ROW_RESET_HOLD);
+            row_done <= (row == ROW_RESET_HOLD) && !priming;
         end
     end
 

@@ -8,7 +8,7 @@
 // are packed here in a fixed order that the deck repeats.
 module sequencer_cosim (
     input  logic [5:0]  controls,
-    output logic [11:0] outputs
+    output logic [12:0] outputs
 );
 
     sequencer core (
@@ -18,16 +18,17 @@ module sequencer_cosim (
         .expose_end  (controls[2]),
         .row_start   (controls[1]),
         .speed       (controls[0]),
-        .pr          (outputs[11]),
-        .tck         (outputs[10]),
-        .sel         (outputs[9]),
-        .rstc        (outputs[8]),
-        .rstoff      (outputs[7]),
-        .k1          (outputs[6]),
-        .k2          (outputs[5]),
-        .shs         (outputs[4]),
-        .shr         (outputs[3]),
-        .slow        (outputs[2]),
+        .pr          (outputs[12]),
+        .tck         (outputs[11]),
+        .sel         (outputs[10]),
+        .rstc        (outputs[9]),
+        .rstoff      (outputs[8]),
+        .k1          (outputs[7]),
+        .k2          (outputs[6]),
+        .shs         (outputs[5]),
+        .shr         (outputs[4]),
+        .slow        (outputs[3]),
+        .otaen       (outputs[2]),
         .row_done    (outputs[1]),
         .busy        (outputs[0])
     );
