@@ -38,7 +38,7 @@ rvref    vref_s  vref    1k
 vina     ina_s   0       1.4  ac 1
 rina     ina_s   ina     1k
 vrampa   rampa   0       0
-xopen    vref    ina     outa   rampa  ibiasa  vdda  0  ota
+xopen    vref    ina     outa   rampa  ba  ibiasa  en  enb  vdda  0  ota
 cout     outa    0       2p
 xk1      outa    vrd     en     enb    vdd     0     tgate
 cvrd     vrd     0       2p
@@ -50,19 +50,18 @@ vinb     inb_s   0       1.4  ac 1
 rinb     inb_s   inb     1k
 vrampb   rampb   0       0
 vforceb  outb    0       1.55
-xshort   vref    inb     outb   rampb  ibiasb  vdd   0  ota
+xshort   vref    inb     outb   rampb  bb  ibiasb  en  enb  vdd   0  ota
 
 * ---------------------------------------------------------------------------
 * output conductance against RST
 * ---------------------------------------------------------------------------
 * OUT sits 1 mV above B, so the current into B is the replica's alone.
-* vholdc reaches the OTA's internal held node by its flattened name.
 vinc     inc_s   0       1.4
 rinc     inc_s   inc     1k
 vrampc   rampc   0       3.3
 vforcec  outc    0       1.551
-vholdc   xsched.b  0     1.55
-xsched   vref    inc     outc   rampc  ibiasc  vdd   0  ota
+vholdc   bc      0       1.55
+xsched   vref    inc     outc   rampc  bc  ibiasc  en  enb  vdd   0  ota
 * one finger of M1 at the same bias
 vm1d     m1d     0       1.551
 vm1s     m1s     0       1.55
@@ -72,7 +71,7 @@ xm1      m1d     rampc   m1s    0    sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=0.5
 * unity feedback through a tgate, for the input offset
 * ---------------------------------------------------------------------------
 vrampd   rampd   0       0
-xfollow  vref    ind     outd   rampd  ibiasd  vdd   0  ota
+xfollow  vref    ind     outd   rampd  bd  ibiasd  en  enb  vdd   0  ota
 xk1d     outd    ind     en     enb    vdd     0     tgate
 cind     ind     0       2p
 
