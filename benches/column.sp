@@ -14,33 +14,56 @@ column: whole column with the sequencer, two pixels over two frames
 * ---------------------------------------------------------------------------
 * timing
 * ---------------------------------------------------------------------------
-.param row_t  = {speed > 0.5 ? 10.58u : 4.78u}
-.param fs1    = 215n
-.param ee1    = 1015n
-.param ra1    = 2515n
-.param rb1    = {ra1 + row_t - 80n}
-.param fs2    = {rb1 + row_t + 500n}
-.param ee2    = {fs2 + 800n}
-.param ra2    = {fs2 + 2300n}
-.param rb2    = {ra2 + row_t - 80n}
-.param hold1  = {rb2 + 700n}
-.param hold2  = {hold1 + 2u}
-.param tend   = {rb2 + row_t + 2.4u}
-.param vl     = {vdd_logic}
-* photocharge for the FD step, C_FD of 4.6 fF plus the transfer loss
-.param iphoto = {step_mv * 1m * 4.8f / 200n}
+* The sequencer primes B for 4.3 us after RESET_N. The first frame runs at
+* the 1 us speed with no light, because it only has to leave both FDs at a
+* reset level and B at its held level. The second frame runs at {speed},
+* and its own priming row sets B again at that speed.
+.param row_fast  = 4.78u
+.param row_t     = {speed > 0.5 ? 10.58u : 4.78u}
+.param prime_fast = 4.28u
+.param prime_t   = {speed > 0.5 ? 10.08u : 4.28u}
+.param fs1       = 4515n
+.param ee1       = {fs1 + prime_fast + 620n}
+.param ra1       = {ee1 + 1.2u}
+.param rb1       = {ra1 + row_fast - 80n}
+.param fs2       = {rb1 + row_fast + 200n}
+.param ee2       = {fs2 + prime_t + 900n}
+.param ra2       = {ee2 + 1.2u}
+.param rb2       = {ra2 + row_t - 80n}
+.param hold1     = {rb2 + 700n}
+.param hold2     = {hold1 + 2u}
+.param tend      = {rb2 + row_t + 2.4u}
+.param vl        = {vdd_logic}
+
+* ---------------------------------------------------------------------------
+* photocharge
+* ---------------------------------------------------------------------------
+* Charge that moves FD by {step_mv} at each corner, found on the pixel and
+* photodiode model with FD starting from its reset level. The corner is told
+* by its supply (3.0 V ss_cold, 3.3 V tt, 3.6 V ff_hot).
+.param q_cold    = {step_mv > 300 ? 3.56f : 0.622f}
+.param q_typ     = {step_mv > 300 ? 3.367f : 0.50f}
+.param q_hot     = {step_mv > 300 ? 3.15f : 0.50f}
+.param qphoto    = {vdd < 3.15 ? q_cold : (vdd < 3.45 ? q_typ : q_hot)}
+.param t_light   = 200n
+.param iphoto    = {qphoto / t_light}
 
 * ---------------------------------------------------------------------------
 * supplies and reference
 * ---------------------------------------------------------------------------
-VDD      vdd_s   0     {vdd}
-RDD      vdd_s   vdd   0.5
-VDDL     vddl_s  0     {vdd_logic}
-RDDL     vddl_s  vddl  0.5
-VREST    vrest_s 0     {vdd}
-RREST    vrest_s vrest 0.5
-VREF     vref_s  0     1.4
-RREF     vref_s  vref  100
+* Each block group draws through its own 0 V source from VDD.
+VDD      vdd_s    0        {vdd}
+RDD      vdd_s    vdd      0.5
+VCORE    vdd      vddcore  0
+VRAMP    vdd      vddramp  0
+VSH      vdd      vddsh    0
+VLS      vdd      vddls    0
+VDDL     vddl_s   0        {vdd_logic}
+RDDL     vddl_s   vddl     0.5
+VREST    vrest_s  0        {vdd}
+RREST    vrest_s  vrest    0.5
+VREF     vref_s   0        1.4
+RREF     vref_s   vref     100
 
 * ---------------------------------------------------------------------------
 * logic inputs and sequencer
@@ -55,40 +78,49 @@ VROW     row_a    0  PWL(0 0 {ra1} 0 {ra1+1n} {vl} {ra1+20n} {vl} {ra1+21n} 0
 +                        {rb1} 0 {rb1+1n} {vl} {rb1+250n} {vl} {rb1+251n} 0
 +                        {ra2} 0 {ra2+1n} {vl} {ra2+20n} {vl} {ra2+21n} 0
 +                        {rb2} 0 {rb2+1n} {vl} {rb2+250n} {vl} {rb2+251n} 0)
-VSPEED   speed_a  0  {speed * vdd_logic}
+VSPEED   speed_a  0  PWL(0 0 {fs2-200n} 0 {fs2-199n} {speed * vl})
 VHOLD    hold_a   0  PWL(0 0 {hold1} 0 {hold1+1n} {vl} {hold2} {vl} {hold2+1n} 0)
 
+* Every digital net has a name of its own. ngspice joins a digital net to an
+* analog node of the same name, which once put the 1.8 V logic straight
+* onto the 3.3 V row lines.
 AIN  [clk_a rstn_a frame_a expose_a row_a speed_a hold_a]
-+    [clk reset_n frame_start expose_end row_start speed hold] to_logic
++    [dig_clk dig_reset_n dig_frame_start dig_expose_end dig_row_start dig_speed dig_hold]
++    to_logic
 .model to_logic adc_bridge in_low={vdd_logic/2} in_high={vdd_logic/2}
 
-ASEQ [clk reset_n frame_start expose_end row_start speed hold]
-+    [pr tck sel0 sel1 rstc rstoff k1 k2 shs shr slow row_done row] sequencer
+* vector order is the packing of column_rows, most significant bit first
+ASEQ [dig_clk dig_reset_n dig_frame_start dig_expose_end dig_row_start dig_speed dig_hold]
++    [dig_pr dig_tck dig_sel0 dig_sel1 dig_rstc dig_rstoff dig_k1 dig_k2 dig_shs dig_shr
++     dig_slow dig_otaen dig_row_done dig_row] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/column_rows.vvp"]
 
-AOUT [pr tck sel0 sel1 rstc rstoff k1 k2 shs shr slow]
-+    [pr_d tck_d sel0_d sel1_d rstc_d rstoff_d k1_d k2_d shs_d shr_d slow_d] to_analog
+AOUT [dig_pr dig_tck dig_sel0 dig_sel1 dig_rstc dig_rstoff dig_k1 dig_k2 dig_shs dig_shr
++     dig_slow dig_otaen]
++    [pr_o tck_o sel0_o sel1_o rstc_o rstoff_o k1_o k2_o shs_o shr_o slow_o otaen_o]
++    to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd_logic} out_undef={vdd_logic/2}
 +                           t_rise=0.5n t_fall=0.5n
 
 * logic output impedance
-RLPR     pr_d      prl      1k
-RLTCK    tck_d     tckl     1k
-RLSEL0   sel0_d    sel0l    1k
-RLSEL1   sel1_d    sel1l    1k
-RLRSTC   rstc_d    rstcl    1k
-RLOFF    rstoff_d  rstoffl  1k
-RLK1     k1_d      k1l      1k
-RLK2     k2_d      k2l      1k
-RLSHS    shs_d     shsl     1k
-RLSHR    shr_d     shrl     1k
-RLSLOW   slow_d    slowl    1k
+RLPR     pr_o      prl      1k
+RLTCK    tck_o     tckl     1k
+RLSEL0   sel0_o    sel0l    1k
+RLSEL1   sel1_o    sel1l    1k
+RLRSTC   rstc_o    rstcl    1k
+RLOFF    rstoff_o  rstoffl  1k
+RLK1     k1_o      k1l      1k
+RLK2     k2_o      k2l      1k
+RLSHS    shs_o     shsl     1k
+RLSHR    shr_o     shrl     1k
+RLSLOW   slow_o    slowl    1k
+RLOTAEN  otaen_o   otaenl   1k
 
 * ---------------------------------------------------------------------------
 * column, measured pixel in row 1
 * ---------------------------------------------------------------------------
-xcol  vdd vddl 0 vref col vrd pd1 rst1 ramp pr tck sel1 sel1b outsig outrst
-+     prl tckl sel1l rstcl rstoffl k1l k2l shsl shrl slowl       column
+xcol  vddcore vddramp vddsh vddls vddl 0 vref col vrd pd1 rst1 ramp pr tck sel1 sel1b
++     outsig outrst prl tckl sel1l rstcl rstoffl k1l k2l shsl shrl slowl otaenl column
 
 * ---------------------------------------------------------------------------
 * rest of the column: dark pixel in row 0 and its select driver
@@ -104,11 +136,10 @@ xdrv1    ramp  rst1  sel1  sel1b  vrest  0                       tgate
 xoff0    rst0  sel0b  0  0  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xoff1    rst1  sel1b  0  0  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* pinned photodiodes, light on the measured one between PR and TCK
+* pinned photodiodes, light on the measured one in the second frame only
 xppd0    pd0  0  ppd
 xppd1    pd1  0  ppd
-IPHOTO   pd1  0  PWL(0 0 {fs1+600n} 0 {fs1+601n} {iphoto} {ee1} {iphoto} {ee1+1n} 0
-+                        {fs2+600n} 0 {fs2+601n} {iphoto} {ee2} {iphoto} {ee2+1n} 0)
+IPHOTO   pd1  0  PWL(0 0 {ee2-250n} 0 {ee2-249n} {iphoto} {ee2-50n} {iphoto} {ee2-49n} 0)
 
 * line loads for the rest of the column and row, and the next stages
 CCOL     col     0  2p
@@ -128,8 +159,10 @@ CORST    outrst  0  0.2p
 
 .control
 set num_threads=1
-save v(col) v(sel1) v(hold_a) v(rstc_d) v(vref) v(xcol.xcore.xpixel.fd) i(vdd) i(vddl) v(rst1)
+save v(col) v(sel1) v(hold_a) v(rstc_o) v(vref) v(xcol.xcore.xpixel.fd) v(tck)
++    i(vdd) i(vddl) i(vcore) i(vramp) i(vsh) i(vls) v(rst1) v(xcol.xcore.b)
 tran 1n $&tend uic
-wrdata column.dat v(col) v(sel1) v(hold_a) v(rstc_d) v(vref) v(xcol.xcore.xpixel.fd) i(vdd) i(vddl) v(rst1)
+wrdata column.dat v(col) v(sel1) v(hold_a) v(rstc_o) v(vref) v(xcol.xcore.xpixel.fd) v(tck)
++    i(vdd) i(vddl) i(vcore) i(vramp) i(vsh) i(vls) v(rst1) v(xcol.xcore.b)
 .endc
 .end

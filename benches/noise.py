@@ -8,14 +8,22 @@
    level is C_FD dFD/dt - C_ov dRST/dt. That current vanishes as M1 turns
    off, where a fixed overlap current times the slope would not.
 2. RST is stepped as a DC source. At each step that current is drawn from
-   FD, .noise gives FD's density with every device's part, and a 1 A AC
-   current into FD gives its transimpedance.
-3. The variance is tracked along the edge (model/tracking.py) up to the
+   FD, .noise gives FD's density with every device's part, a 1 A AC current
+   into FD gives its transimpedance, and a 1 A AC current across M1 gives
+   the transfer of M1's own noise current to FD.
+3. M1's part is taken as the larger of the kit's density and 4kT g_ds, g_ds
+   from the operating point, because the kit's channel noise reads low near
+   VDS = 0 in subthreshold. The kit-only estimate is printed beside it.
+4. The variance is tracked along the edge (model/tracking.py) up to the
    first step where FD's relaxation time is 50 times the edge time left,
-   and compared with kT/C_FD, C_FD measured at FD with M1 off.
+   and compared with kT/C_FD, C_FD measured at FD with M1 off. Steps are
+   run in batches and stop there.
+5. The whole estimate is repeated with M1's threshold shifted by -2 and +2
+   sigma against the OTA's replica and the ramp generator's sensing fingers,
+   by raising or lowering M1's gate against RAMP.
 The kit's channel noise of M1 is checked on the pixel alone as an RC node
 and printed as m1_noise_ratio beside the estimate. Every figure printed
-here is an estimate.
+here is an estimate, from the netlist that signoff hands over.
 """
 
 import math
@@ -29,48 +37,56 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import tracking  # noqa: E402
 
 K_BOLTZMANN = 1.380649e-23
-EDGES_US = {"6us": (1, 6.0, 10.6e-6), "1us": (0, 1.0, 2.6e-6)}
+# SLOW, longest edge in us, transient length
+EDGES = {"6us": (1, 6.0, 10.6e-6), "1us": (0, 1.0, 2.6e-6)}
 STEP_V = 0.01
 STOP_V = 1.0
+BATCH = 12
 FROZEN_TAU = 50.0
 FROZEN_SHARE = 0.05
-FD = "xcore.xpixel.fd"
+M1_SIGMA_V = 0.0179
+FD = "xfix.xcore.xpixel.fd"
+VRD = "vrd"
+M1 = "xfix.xcore.xpixel.xm1"
+M1_GDS = "@m.xfix.xcore.xpixel.xm1.msky130_fd_pr__nfet_g5v0d10v5[gds]"
+
+# figure suffix and M1's threshold shift in sigma
+SHIFTS = (("", 0), ("_m1_minus2sigma", -2), ("_m1_plus2sigma", 2))
 
 CORE = """.include {header}
 .include {netlist}
 .include {root}/design/loopcore.spice
+.include {root}/benches/ppd.spice
+.include {root}/benches/loopcore_fixture.spice
 
 VDD      vdd     0  {vdd}
+VDDL     vddl    0  {vdd_logic}
 VREF     vref_s  0  1.4
 RREF     vref_s  vref  100
-VSEL     sel     0  {vdd}
-VK1      k1      0  {vdd}
-VK1B     k1b     0  0
-VK2      k2      0  0
-VK2B     k2b     0  {vdd}
-VPR      pr      0  0
-VTCK     tck     0  0
-VPD      pd      0  1.0
-xcore    vdd 0 vref col vrd pd pr tck ramp ramp sel k1 k1b k2 k2b
-+        ibramp ibshs ibshr                                     loopcore
-xpshs    ibshs  ibshs  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xpshr    ibshr  ibshr  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-CCOL     col     0  2.5p
-CVRD     vrd     0  2p
-CRAMP    ramp    0  2.3p
+VK1      k1s     0  {vdd_logic}
+VK2      k2s     0  0
+VSEL     sels    0  {vdd_logic}
+VOTAEN   otaens  0  {vdd_logic}
+VSHIFT   rst     ramp  {shift}
+xfix     vdd vddl 0 vref col vrd rst ramp b ibramp k1s k2s sels otaens    fixture_core
+"""
+
+STEPPED = """VRAMP    ramp    0  dc {vdd} ac 0
+IFD      {fd}  0  dc 0 ac 1
+IM1      {vrd}  {fd}  dc 0 ac 0
+xbias    vdd ibramp                                                        fixture_rampbias
 """
 
 TRANSIENT = """noise: ramp transient of the loop core
 {core}
-VRSTC    rstc_s  0  PWL(0 {vdd} 1u {vdd} 1.005u 0)
-RRSTC    rstc_s  rstc  1k
-VSLOW    slow_s  0  {slow}
-RSLOW    slow_s  slow  1k
-VOFF     off     0  0
-xramp    rstc slow off ramp ibramp vdd 0                        rampgen
+VRSTC    rstcs   0  PWL(0 {vdd_logic} 1u {vdd_logic} 1.001u 0)
+VSLOW    slows   0  {slow}
+VOFF     offs    0  0
+xgen     vdd vddl 0 ramp ibramp b rstcs slows offs                         fixture_ramp
 .option reltol=1e-4 vntol=1e-7 abstol=1e-13 gmin=1e-15 method=gear
 .control
 set num_threads=1
+save v(ramp) v({fd})
 tran 1n {stop}
 wrdata ramp.dat v(ramp) v({fd})
 .endc
@@ -79,7 +95,7 @@ wrdata ramp.dat v(ramp) v({fd})
 
 CAPACITANCE = """noise: C_FD and RST coupling with M1 off
 {core}
-xpramp   ibramp ibramp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+{stepped}
 .control
 set num_threads=1
 alter vramp dc = 0.5
@@ -98,7 +114,7 @@ echo "ratio $&ratio" >> cap.txt
 
 STEPS = """noise: quasi-static steps of the ramp
 {core}
-xpramp   ibramp ibramp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+{stepped}
 .option gmin=1e-15
 .control
 set num_threads=1
@@ -108,6 +124,26 @@ set wr_vecnames
 {steps}
 .endc
 .end
+"""
+
+STEP = """alter vramp dc = {level:.4f}
+alter ifd dc = {current:.6e}
+op
+let gds = {gds}
+echo "{index} {level:.4f} {current:.6e} $&gds" >> steps.txt
+noise v({fd}) ifd dec 10 1 10g 1
+setplot noise1
+wrdata noise_{index} all
+setplot const
+ac dec 10 1 10g
+wrdata z_{index} v({fd})
+alter ifd ac = 0
+alter im1 ac = 1
+ac dec 10 1 10g
+wrdata h_{index} v({fd})
+alter im1 ac = 0
+alter ifd ac = 1
+destroy all
 """
 
 M1CHECK = """noise: the kit's channel noise of M1 against kT/C
@@ -143,19 +179,6 @@ print onoise_total > m1_{index}.txt
 destroy all
 """
 
-STEP = """alter vramp dc = {level:.4f}
-alter ifd dc = {current:.6e}
-op
-noise v({fd}) ifd dec 10 1 10g 1
-setplot noise1
-wrdata noise_{index} all
-setplot const
-ac dec 10 1 10g
-wrdata z_{index} v({fd})
-echo "{index} {level:.4f} {current:.6e}" >> steps.txt
-destroy all
-"""
-
 
 class NoiseBenchError(Exception):
     pass
@@ -173,6 +196,66 @@ def ngspice(folder, name, text):
         raise NoiseBenchError(f"ngspice failed on {name}, see {name}.log")
 
 
+# ---------------------------------------------------------------------------
+# hard reset
+# ---------------------------------------------------------------------------
+def capacitance(freq, z):
+    """Node capacitance from its transimpedance to a source that draws current."""
+    if not (freq > 0 and np.isfinite(z) and z != 0):
+        raise NoiseBenchError(f"no capacitance from {z} Ohm at {freq} Hz")
+    return -(1 / z).imag / (2 * math.pi * freq)
+
+
+def hard_reset_variance(c_fd, temp_k):
+    """kT/C of the hard reset of FD, in V^2."""
+    if not (1e-15 < c_fd < 20e-15):
+        raise NoiseBenchError(f"implausible C_FD of {c_fd:.3e} F")
+    if not temp_k > 0:
+        raise NoiseBenchError(f"temperature of {temp_k} K")
+    return K_BOLTZMANN * temp_k / c_fd
+
+
+def read_values(path, names):
+    """Lines of 'name value' written by echo, as floats."""
+    if not os.path.isfile(path):
+        raise NoiseBenchError(f"{path}: no such file")
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if len(words) != 2:
+                raise NoiseBenchError(f"{path}: line {number} is not a name and a value")
+            try:
+                values[words[0]] = float(words[1])
+            except ValueError:
+                raise NoiseBenchError(f"{path}: line {number} holds '{words[1]}', "
+                                      "not a number") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise NoiseBenchError(f"{path}: no {', '.join(missing)}")
+    return [values[name] for name in names]
+
+
+def read_steps(path):
+    """(index, RST level, drawn current, M1's g_ds) of each step run, in order."""
+    if not os.path.isfile(path):
+        raise NoiseBenchError(f"{path}: no such file")
+    steps = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            try:
+                if len(words) != 4:
+                    raise ValueError(line)
+                steps.append((int(words[0]), float(words[1]), float(words[2]), float(words[3])))
+            except ValueError:
+                raise NoiseBenchError(f"{path}: line {number} is not a step") from None
+    return steps
+
+
+# ---------------------------------------------------------------------------
+# ramp transient
+# ---------------------------------------------------------------------------
 def m1_current(current, coupled):
     """M1's current along the falling edge, zero once M1 has let FD go.
 
@@ -203,96 +286,142 @@ def edge_time(time, ramp, vdd):
     return time[end[0]] - time[start[0]]
 
 
+# ---------------------------------------------------------------------------
+# one edge
+# ---------------------------------------------------------------------------
+def estimate_edge(work, env, c_fd, c_ov, slow, limit_us, stop, shift):
+    """Frozen variances (M1 floored, kit only) and figures of one edge."""
+    os.makedirs(work, exist_ok=True)
+    core = CORE.format(shift=shift, **env)
+    vdd = env["vdd"]
+
+    # ramp transient
+    ngspice(work, "transient.sp", TRANSIENT.format(core=core, vdd_logic=env["vdd_logic"],
+                                                   slow=slow * env["vdd_logic"], stop=stop, fd=FD))
+    data = np.loadtxt(os.path.join(work, "ramp.dat"), ndmin=2)
+    if data.shape[1] != 4 or data.shape[0] < 100:
+        raise NoiseBenchError(f"{work}/ramp.dat holds {data.shape}, not a transient")
+    time, ramp, fd = data[:, 0], data[:, 1], data[:, 3]
+    figures = {"edge_us": edge_time(time, ramp, vdd) * 1e6}
+    if figures["edge_us"] > limit_us:
+        raise NoiseBenchError(f"edge is {figures['edge_us']:.3f} us, longer than {limit_us} us")
+
+    # M1's current along the falling edge
+    falling = time >= 1e-6
+    t, v, f = time[falling], ramp[falling], fd[falling]
+    current = c_fd * np.gradient(f, t) - c_ov * np.gradient(v, t)
+    levels = np.arange(vdd, STOP_V - 1e-9, -STEP_V)
+    order = np.argsort(v)
+    coupled = -c_ov * np.gradient(v, t)
+    current_at = m1_current(np.interp(levels, v[order], current[order]),
+                            np.interp(levels, v[order], coupled[order]))
+    time_at = np.interp(levels, v[order], t[order])
+    figures["m1_current_peak_pa"] = np.max(np.abs(current_at)) * 1e12
+    figures["coupling_pa"] = c_ov * np.median(-np.gradient(v, t)[v > 1.5]) * 1e12
+    edge_end = t[np.flatnonzero(v < 0.01 * vdd)[0]]
+
+    # quasi-static steps in batches, up to the first frozen step
+    stepped = STEPPED.format(vdd=vdd, fd=FD, vrd=VRD)
+    if os.path.exists(os.path.join(work, "steps.txt")):
+        os.remove(os.path.join(work, "steps.txt"))
+    tau, cut = [], None
+    for first in range(0, len(levels), BATCH):
+        batch = range(first, min(first + BATCH, len(levels)))
+        steps = "".join(STEP.format(level=levels[k], current=current_at[k], index=k, fd=FD,
+                                    gds=M1_GDS) for k in batch)
+        ngspice(work, f"steps_{first}.sp", STEPS.format(core=core, stepped=stepped, steps=steps))
+        for k in batch:
+            freq, z = tracking.read_ac_table(os.path.join(work, f"z_{k}"))
+            tau.append(tracking.slowest_pole(freq, z)[0])
+            if tau[-1] >= FROZEN_TAU * (edge_end - time_at[k]):
+                cut = k
+                break
+        if cut is not None:
+            break
+    if cut is None:
+        raise NoiseBenchError(f"FD is not frozen at RST = {levels[-1]:.2f} V "
+                              f"(tau {tau[-1]:.3g} s against "
+                              f"{edge_end - time_at[-1]:.3g} s of edge left)")
+
+    # stationary variances, M1 floored at 4kT g_ds and as the kit gives it
+    steps = read_steps(os.path.join(work, "steps.txt"))
+    if [s[0] for s in steps[:cut + 1]] != list(range(cut + 1)):
+        raise NoiseBenchError(f"{work}/steps.txt does not list the steps run")
+    s2_floor, s2_kit, lifted = [], [], []
+    for k in range(cut + 1):
+        freq, total, parts = tracking.read_noise_table(os.path.join(work, f"noise_{k}"))
+        if M1 not in parts:
+            raise NoiseBenchError(f"noise_{k} has no contribution of {M1}")
+        h_freq, h = tracking.read_ac_table(os.path.join(work, f"h_{k}"))
+        if len(h_freq) != len(freq) or not np.allclose(h_freq, freq, rtol=1e-6):
+            raise NoiseBenchError(f"h_{k} and noise_{k} are not on one frequency grid")
+        floor = tracking.thermal_floor(h, steps[k][3], env["temp_k"])
+        floored = tracking.floor_contribution(total, parts[M1], floor)
+        s2_floor.append(tracking.variance(freq, floored))
+        s2_kit.append(tracking.variance(freq, total))
+        lifted.append(s2_floor[-1] / s2_kit[-1])
+    times = time_at[:cut + 1] - time_at[0]
+    figures["frozen_rst_v"] = levels[cut]
+    figures["m1_floor_lift_max"] = max(lifted)
+    return (tracking.track(times, np.array(s2_floor), np.array(tau)),
+            tracking.track(times, np.array(s2_kit), np.array(tau)), figures)
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    temp_k = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    core_args = dict(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                     root=os.getcwd(), vdd=vdd)
-    fixed = CORE.format(**core_args)
-    stepped = fixed.replace("xcore ", "VRAMP    ramp    0  dc {vdd} ac 0\nIFD      {fd}  0  dc 0 ac 1\nxcore ".format(vdd=vdd, fd=FD), 1)
+    env = dict(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+               root=os.getcwd(), vdd=float(os.environ["SIGNOFF_VDD"]),
+               vdd_logic=float(os.environ["SIGNOFF_VDD_LOGIC"]),
+               temp_k=float(os.environ["SIGNOFF_TEMP"]) + 273.15)
 
     # C_FD and the overlap coupling, M1 off
-    ngspice(folder, "capacitance.sp", CAPACITANCE.format(core=stepped, fd=FD))
-    values = dict(line.split() for line in open(os.path.join(folder, "cap.txt")))
-    c_fd, ratio = float(values["cfd"]), float(values["ratio"])
-    if not (1e-15 < c_fd < 20e-15) or not (0 <= ratio < 0.5):
-        raise NoiseBenchError(f"implausible C_FD {c_fd:.3e} F or coupling ratio {ratio:.3e}")
+    core = CORE.format(shift=0.0, **env)
+    stepped = STEPPED.format(vdd=env["vdd"], fd=FD, vrd=VRD)
+    ngspice(folder, "capacitance.sp", CAPACITANCE.format(core=core, stepped=stepped, fd=FD))
+    c_fd, ratio = read_values(os.path.join(folder, "cap.txt"), ("cfd", "ratio"))
+    if not 0 <= ratio < 0.5:
+        raise NoiseBenchError(f"implausible RST coupling ratio {ratio:.3e}")
     c_ov = ratio * c_fd
-    ktc = K_BOLTZMANN * temp_k / c_fd
+    ktc = hard_reset_variance(c_fd, env["temp_k"])
     print(f"cfd_ff = {c_fd * 1e15:.3f}")
     print(f"ktc_mv = {math.sqrt(ktc) * 1e3:.4f}")
 
     # the kit's M1 noise, checked on the pixel alone as an RC node
     check_levels = (2.6, 2.4, 2.2, 2.0, 1.8)
     ngspice(folder, "m1check.sp", M1CHECK.format(
-        header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], vdd=vdd,
-        fd="xpixel.fd", levels="".join(M1LEVEL.format(level=v, index=k, fd="xpixel.fd")
-                                      for k, v in enumerate(check_levels))))
-    c_node = float(open(os.path.join(folder, "m1check.txt")).read().split()[1])
+        header=env["header"], netlist=env["netlist"], vdd=env["vdd"], fd="xpixel.fd",
+        levels="".join(M1LEVEL.format(level=v, index=k, fd="xpixel.fd")
+                       for k, v in enumerate(check_levels))))
+    (c_node,) = read_values(os.path.join(folder, "m1check.txt"), ("cnode",))
     for k, level in enumerate(check_levels):
         text = open(os.path.join(folder, f"m1_{k}.txt")).read()
         value = float(text.split("=")[1].split()[0])
-        ratio = value / (K_BOLTZMANN * temp_k / c_node)
+        ratio = value / (K_BOLTZMANN * env["temp_k"] / c_node)
         print(f"m1_noise_ratio_{int(level * 1000)}mv = {ratio:.3f}")
 
     failed_edges = []
-    for label, (slow, limit_us, stop) in EDGES_US.items():
-        work = os.path.join(folder, label)
-        os.makedirs(work, exist_ok=True)
-
-        # ramp transient
-        ngspice(work, "transient.sp", TRANSIENT.format(core=fixed, vdd=vdd, slow=slow * vdd,
-                                                       stop=stop, fd=FD))
-        data = np.loadtxt(os.path.join(work, "ramp.dat"))
-        time, ramp, fd = data[:, 0], data[:, 1], data[:, 3]
-        edge = edge_time(time, ramp, vdd)
-        print(f"edge_{label}_us = {edge * 1e6:.3f}")
-        if edge > limit_us * 1e-6:
-            failed_edges.append(f"{label} edge is {edge * 1e6:.3f} us, longer than {limit_us} us")
-            continue
-
-        # M1's current along the falling edge
-        falling = time >= 1e-6
-        t, v, f = time[falling], ramp[falling], fd[falling]
-        current = c_fd * np.gradient(f, t) - c_ov * np.gradient(v, t)
-        levels = np.arange(vdd, STOP_V - 1e-9, -STEP_V)
-        order = np.argsort(v)
-        coupled = -c_ov * np.gradient(v, t)
-        current_at = m1_current(np.interp(levels, v[order], current[order]),
-                                np.interp(levels, v[order], coupled[order]))
-        time_at = np.interp(levels, v[order], t[order])
-        peak = np.max(np.abs(current_at))
-        print(f"coupling_{label}_pa = {c_ov * np.median(-np.gradient(v, t)[v > 1.5]) * 1e12:.2f}")
-
-        # quasi-static steps
-        steps = "".join(STEP.format(level=level, current=i, index=k, fd=FD)
-                        for k, (level, i) in enumerate(zip(levels, current_at)))
-        ngspice(work, "steps.sp", STEPS.format(core=stepped, steps=steps))
-        # the estimate ends at the first step where FD is frozen for the rest
-        # of the edge; later steps are not read
-        edge_end = t[np.flatnonzero(v < 0.01 * vdd)[0]]
-        tau, cut = [], None
-        for k in range(len(levels)):
-            freq, z = tracking.read_ac_table(os.path.join(work, f"z_{k}"))
-            tau.append(tracking.slowest_pole(freq, z)[0])
-            if tau[-1] >= FROZEN_TAU * (edge_end - time_at[k]):
-                cut = k
-                break
-        if cut is None:
-            raise NoiseBenchError(f"{label}: FD is not frozen at RST = {levels[-1]:.2f} V "
-                                  f"(tau {tau[-1]:.3g} s against "
-                                  f"{edge_end - time_at[-1]:.3g} s of edge left)")
-        s2 = []
-        for k in range(cut + 1):
-            freq, total, _ = tracking.read_noise_table(os.path.join(work, f"noise_{k}"))
-            s2.append(tracking.variance(freq, total))
-        time_at = time_at[:cut + 1]
-        print(f"frozen_rst_{label}_v = {levels[cut]:.3f}")
-        frozen = tracking.track(time_at - time_at[0], np.array(s2), np.array(tau))
-        print(f"reduction_{label}_db = {tracking.reduction_db(ktc, frozen):.3f}")
-        print(f"frozen_{label}_mv = {math.sqrt(frozen) * 1e3:.4f}")
-        print(f"m1_current_peak_{label}_pa = {peak * 1e12:.2f}")
+    for name, sigmas in SHIFTS:
+        # a threshold shifted down is a gate raised against RAMP
+        shift = -sigmas * M1_SIGMA_V
+        label = f"shift{sigmas:+d}" if sigmas else "nominal"
+        for edge, (slow, limit_us, stop) in EDGES.items():
+            work = os.path.join(folder, label, edge)
+            try:
+                frozen, frozen_kit, figures = estimate_edge(work, env, c_fd, c_ov, slow,
+                                                            limit_us, stop, shift)
+            except NoiseBenchError as err:
+                failed_edges.append(f"{edge}{name}: {err}")
+                continue
+            if not sigmas:
+                print(f"edge_{edge}_us = {figures['edge_us']:.3f}")
+                print(f"coupling_{edge}_pa = {figures['coupling_pa']:.2f}")
+            print(f"reduction_{edge}{name}_db = {tracking.reduction_db(ktc, frozen):.3f}")
+            print(f"reduction_{edge}{name}_kit_db = {tracking.reduction_db(ktc, frozen_kit):.3f}")
+            print(f"frozen_rst_{edge}{name}_v = {figures['frozen_rst_v']:.3f}")
+            if not sigmas:
+                print(f"frozen_{edge}_mv = {math.sqrt(frozen) * 1e3:.4f}")
+                print(f"m1_floor_lift_{edge} = {figures['m1_floor_lift_max']:.3f}")
+                print(f"m1_current_peak_{edge}_pa = {figures['m1_current_peak_pa']:.2f}")
 
     if failed_edges:
         raise NoiseBenchError("; ".join(failed_edges))

@@ -1,71 +1,87 @@
-offset: reset level of the column against VREF after one feedback reset
+offset: reset level of the column against VREF after the second of two rows
 * ---------------------------------------------------------------------------
-* offset.sp  column reset-level offset, one reset at {speed}
+* offset.sp  column reset-level offset, two rows at {speed}
 * ---------------------------------------------------------------------------
-* The operating point starts in the hard reset with K1 on, which also sets
-* the held node B as a previous row would. The reset level is read on the
-* column line 1.4 us after K2 returns the reset drain to VDD.
+* The operating point is a long hard reset. The first row's ramp leaves B
+* at its held level, the second row reads a signal, resets as in a frame,
+* and its reset level is read on the column line 1.4 us after K2 returns
+* the reset drain to VDD.
 
 .include design/loopcore.spice
-
-.param ramp_t = {speed > 0.5 ? 7.0u : 1.2u}
-.param t_ramp = 1u
-.param t_off  = {t_ramp + ramp_t - 20n}
-.param t_k1   = {t_ramp + ramp_t}
-.param t_k2   = {t_k1 + 20n}
-.param t_read = {t_k2 + 1.4u}
-.param vh     = {vdd}
-.csparam t_read = {t_read}
+.include benches/ppd.spice
+.include benches/loopcore_fixture.spice
 
 * ---------------------------------------------------------------------------
-* supplies, reference and controls at 3.3 V through the shifters' impedance
+* row timing at the 50 MHz sequencer clock
+* ---------------------------------------------------------------------------
+.param clock   = 20n
+.param ramp_t  = {speed > 0.5 ? 349 * clock : 59 * clock}
+.param t_ramp1 = 1u
+.param t_off1  = {t_ramp1 + ramp_t}
+.param t_k1f1  = {t_off1 + clock}
+.param t_k2r1  = {t_k1f1 + clock}
+.param t_row2  = {t_k2r1 + 75 * clock}
+.param t_k2f2  = {t_row2 + 50 * clock}
+.param t_k1r2  = {t_k2f2 + clock}
+.param t_rstc2 = {t_k1r2 + clock}
+.param t_ramp2 = {t_rstc2 + 50 * clock}
+.param t_off2  = {t_ramp2 + ramp_t}
+.param t_k1f2  = {t_off2 + clock}
+.param t_k2r2  = {t_k1f2 + clock}
+.param t_read  = {t_k2r2 + 1.4u}
+.param vl      = {vdd_logic}
+.param edge    = 1n
+.csparam t_read = {t_read}
+.csparam t_stop = {t_read + 20n}
+.csparam speed  = {speed}
+
+* ---------------------------------------------------------------------------
+* supplies and reference
 * ---------------------------------------------------------------------------
 VDD      vdd     0  {vdd}
+VDDL     vddl    0  {vdd_logic}
 VREF     vref_s  0  1.4
 RREF     vref_s  vref  100
-VSEL     sel_s   0  {vh}
-VRSTC    rstc_s  0  PWL(0 {vh} {t_ramp} {vh} {t_ramp+5n} 0)
-VOFF     off_s   0  PWL(0 0 {t_off} 0 {t_off+5n} {vh} {t_k1} {vh} {t_k1+5n} 0)
-VSLOW    slow_s  0  {speed * vdd}
-VK1      k1_s    0  PWL(0 {vh} {t_k1} {vh} {t_k1+5n} 0)
-VK1B     k1b_s   0  PWL(0 0 {t_k1} 0 {t_k1+5n} {vh})
-VK2      k2_s    0  PWL(0 0 {t_k2} 0 {t_k2+5n} {vh})
-VK2B     k2b_s   0  PWL(0 {vh} {t_k2} {vh} {t_k2+5n} 0)
-RSEL     sel_s   sel   1k
-RRSTC    rstc_s  rstc  1k
-ROFF     off_s   off   1k
-RSLOW    slow_s  slow  1k
-RK1      k1_s    k1    1k
-RK1B     k1b_s   k1b   1k
-RK2      k2_s    k2    1k
-RK2B     k2b_s   k2b   1k
-VPR      pr      0  0
-VTCK     tck     0  0
-VPD      pd      0  1.0
 
 * ---------------------------------------------------------------------------
-* loop core and ramp; the row line, its driver and wiring are 2.3 pF on RAMP
+* 1.8 V controls with the sequencer's edges
 * ---------------------------------------------------------------------------
-xcore    vdd 0 vref col vrd pd pr tck ramp ramp sel k1 k1b k2 k2b
-+        ibramp ibshs ibshr                                     loopcore
-xramp    rstc slow off ramp ibramp vdd 0                        rampgen
+VSEL     sels    0  {vl}
+VSLOW    slows   0  {speed * vl}
+VRSTC    rstcs   0  PWL(0 {vl} {t_ramp1} {vl} {t_ramp1+edge} 0
++                         {t_rstc2} 0 {t_rstc2+edge} {vl} {t_ramp2} {vl} {t_ramp2+edge} 0)
+VOFF     offs    0  PWL(0 0 {t_off1} 0 {t_off1+edge} {vl} {t_k1f1} {vl} {t_k1f1+edge} 0
++                         {t_off2} 0 {t_off2+edge} {vl} {t_k1f2} {vl} {t_k1f2+edge} 0)
+VK1      k1s     0  PWL(0 {vl} {t_k1f1} {vl} {t_k1f1+edge} 0
++                         {t_k1r2} 0 {t_k1r2+edge} {vl} {t_k1f2} {vl} {t_k1f2+edge} 0)
+VK2      k2s     0  PWL(0 0 {t_k2r1} 0 {t_k2r1+edge} {vl}
++                         {t_k2f2} {vl} {t_k2f2+edge} 0 {t_k2r2} 0 {t_k2r2+edge} {vl})
+VOTAEN   otaens  0  PWL(0 {vl} {t_k1f1} {vl} {t_k1f1+edge} 0
++                         {t_k2f2} 0 {t_k2f2+edge} {vl} {t_k1f2} {vl} {t_k1f2+edge} 0)
 
-* sample-hold bias outputs loaded as the sample-holds would load them
-xpshs    ibshs  ibshs  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xpshr    ibshr  ibshr  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-
-CCOL     col     0  2.5p
-CVRD     vrd     0  2p
-CRAMP    ramp    0  2.3p
+* ---------------------------------------------------------------------------
+* loop core, ramp generator and their loads
+* ---------------------------------------------------------------------------
+xfix     vdd vddl 0 vref col vrd ramp ramp b ibramp k1s k2s sels otaens    fixture_core
+xgen     vdd vddl 0 ramp ibramp b rstcs slows offs                         fixture_ramp
 
 .option reltol=1e-4 vntol=1e-7 abstol=1e-13 gmin=1e-15 method=gear
 
 .control
 set num_threads=1
-tran 2n $&t_read
+save v(col) v(vref) v(b)
+* The 1 us run takes a 20 ns maximum step, which moves the offset by less
+* than 0.01 mV and cuts its time by two thirds.
+if speed > 0.5
+  tran 2n $&t_stop
+else
+  tran 2n $&t_stop 0 20n
+end
 meas tran col_read find v(col) at=$&t_read
 meas tran ref_read find v(vref) at=$&t_read
+meas tran b_read find v(b) at=$&t_read
 let offset_mv = 1000 * (col_read - ref_read)
 echo "reset_offset_mv = $&offset_mv"
+echo "held_b_v = $&b_read"
 .endc
 .end

@@ -1,9 +1,10 @@
 pixel_block: FD capacitance, follower gain and charge transfer of the pixel
 * ---------------------------------------------------------------------------
-* pixel_block.sp  pixel alone with the column load and the PPD model
+* pixel_block.sp  pixel with the column load and the PPD model
 * ---------------------------------------------------------------------------
 
 .include benches/ppd.spice
+.include design/colload.spice
 
 VDD      vdd     0  {vdd}
 VRD      vrd     0  1.35
@@ -16,10 +17,16 @@ VTCK     tck_s   0  PWL(0 0 4u 0 4.005u {vdd} 5u {vdd} 5.005u 0)
 RTCK     tck_s   tck   1k
 * 0.96 fC of photocharge between PR and TCK, about 200 mV on FD
 IPHOTO   pd      0  PWL(0 0 1u 0 1.001u 1.2n 1.8u 1.2n 1.801u 0)
-ICOL     col     0  10u
 CCOL     col     0  2p
 xppd     pd      0  ppd
 xpix     vdd vrd col pd pr tck rst sel 0  pixel5t
+
+* column load, its bias outputs into the diodes that the blocks place on IBIAS
+xload    col ib0 ib1 ib2 ib3 vdd 0  colload
+xl0      ib0  ib0  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.6 ad=0.6 ps=4.6 pd=4.6
+xl1      ib1  ib1  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.6 ad=0.6 ps=4.6 pd=4.6
+xl2      ib2  ib2  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.6 ad=0.6 ps=4.6 pd=4.6
+xl3      ib3  ib3  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.6 ad=0.6 ps=4.6 pd=4.6
 
 * AC charge into FD for C_FD
 IFD      0  xpix.fd  dc 0 ac 1

@@ -29,7 +29,7 @@ RS      SS       S        1k
 RSB     SBS      SB       1k
 
 * next stage
-COUT    OUT      0        0.2p
+COUT    OUT      0        0.5p
 
 XDUT    IN S SB OUT IBIAS VDD 0 samplehold
 
@@ -55,10 +55,10 @@ echo "source_headroom_v = $&headroom_v"
 
 run
 
-* settling to 1 mV of the tracked level after the 0.6 V step
+* settling to 0.1% of the 0.6 V step, rising, where the 2 uA source slews
 meas tran out_final find v(out) at=1.95u
 let deviation = abs(v(out) - out_final)*(time lt 1.95e-6)*(time gt 1.005e-6)
-meas tran settle_at when deviation=1e-3 cross=last
+meas tran settle_at when deviation=0.6e-3 cross=last
 let settle_ns = (settle_at - 1.005e-6)*1e9
 echo "settle_ns = $&settle_ns"
 

@@ -7,9 +7,13 @@ RST is stepped as a DC level from VDD down. At each step an AC source on VREF
 gives the closed-loop response G = COL / VREF. Because the column line is the
 OTA's inverting input, G = T / (1 + T), so the loop gain broken at that input
 is T = G / (1 - G), read without cutting the loop core. Every unity crossing
-at or above 25 kHz counts, and the worst margin is printed. The pixel's M1 is
-then shifted by -1 and -2 sigma of its threshold mismatch against the OTA's
-replica by raising its gate above RAMP.
+at or above 25 kHz counts, and the worst margin is printed. The sweep stops
+once the loop gain has stayed under unity above 25 kHz for a few steps.
+
+The pixel's M1 is then shifted against the OTA's replica by -1, -2 and +2
+sigma of its threshold mismatch, by raising or lowering its gate against
+RAMP. Every figure is from the netlist that signoff hands over (schematic
+until the core is drawn).
 """
 
 import os
@@ -19,54 +23,66 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
-from loop import unity_crossings  # noqa: E402
+from loop import F_MIN_CROSSING, unity_crossings  # noqa: E402
+from tracking import NoiseInputError, read_ac_table  # noqa: E402
 
 # nfet_g5v0d10v5 at 8.2 mV um over sqrt(0.42 um x 0.5 um)
 M1_SIGMA_V = 0.0179
 STEP_V = 0.01
+FLOOR_V = 0.3
+BELOW_STEPS = 3
 F_START, F_STOP, POINTS_PER_DECADE = 1e3, 1e10, 20
+
+# figure suffix and M1's threshold shift in sigma
+SHIFTS = (("", 0), ("_m1_minus1sigma", -1), ("_m1_minus2sigma", -2), ("_m1_plus2sigma", 2))
 
 DECK = """stability: reset loop at quasi-static points of the ramp
 .include {header}
 .include {netlist}
 .include {root}/design/loopcore.spice
+.include {root}/benches/ppd.spice
+.include {root}/benches/loopcore_fixture.spice
 
 VDD      vdd     0  {vdd}
+VDDL     vddl    0  {vdd_logic}
 VREF     vref_s  0  dc 1.4 ac 1
 RREF     vref_s  vref  100
 VRAMP    ramp    0  {vdd}
 VSHIFT   rst     ramp  {shift}
-VSEL     sel     0  {vdd}
-VK1      k1      0  {vdd}
-VK1B     k1b     0  0
-VK2      k2      0  0
-VK2B     k2b     0  {vdd}
-VPR      pr      0  0
-VTCK     tck     0  0
-VPD      pd      0  1.0
+VK1      k1s     0  {vdd_logic}
+VK2      k2s     0  0
+VSEL     sels    0  {vdd_logic}
+VOTAEN   otaens  0  {vdd_logic}
 
-xcore    vdd 0 vref col vrd pd pr tck rst ramp sel k1 k1b k2 k2b
-+        ibramp ibshs ibshr                                     loopcore
-xpramp   ibramp ibramp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xpshs    ibshs  ibshs  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xpshr    ibshr  ibshr  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-
-CCOL     col     0  2.5p
-CVRD     vrd     0  2p
-CRAMP    ramp    0  2.3p
+xfix     vdd vddl 0 vref col vrd rst ramp b ibramp k1s k2s sels otaens    fixture_core
+xbias    vdd ibramp                                                        fixture_rampbias
 
 .control
 set num_threads=1
 set wr_singlescale
+set wr_vecnames
 let level = {vdd}
 let index = 0
-while level > {stop}
+let below = 0
+while level > {floor}
   alter vramp dc = level
   op
   ac dec {ppd} {fstart} {fstop}
   let gain = v(col) / v(vref)
   wrdata ac_$&index gain
   echo "step $&index $&level" >> steps.txt
+  let loop = gain / (1 - gain)
+  let band = real(frequency) ge {fmin}
+  let peak = vecmax(mag(loop) * band)
+  if peak < 1
+    let below = below + 1
+  else
+    let below = 0
+  end
+  if below >= {below_steps}
+    echo "below unity" >> steps.txt
+    break
+  end
   let level = level - {step}
   let index = index + 1
 end
@@ -79,15 +95,18 @@ class StabilityError(Exception):
     pass
 
 
-def run_sweep(folder, shift, stop):
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def run_sweep(folder, shift):
     deck = DECK.format(
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-        root=os.getcwd(), vdd=vdd, shift=shift, stop=stop, step=STEP_V,
-        ppd=POINTS_PER_DECADE, fstart=F_START, fstop=F_STOP)
+        root=os.getcwd(), vdd=float(os.environ["SIGNOFF_VDD"]),
+        vdd_logic=float(os.environ["SIGNOFF_VDD_LOGIC"]), shift=shift, floor=FLOOR_V,
+        step=STEP_V, ppd=POINTS_PER_DECADE, fstart=F_START, fstop=F_STOP,
+        fmin=F_MIN_CROSSING, below_steps=BELOW_STEPS)
     os.makedirs(folder, exist_ok=True)
-    path = os.path.join(folder, "stability.sp")
-    with open(path, "w") as handle:
+    for name in os.listdir(folder):
+        if name == "steps.txt" or name.startswith("ac_"):
+            os.remove(os.path.join(folder, name))
+    with open(os.path.join(folder, "stability.sp"), "w") as handle:
         handle.write(deck)
     result = subprocess.run(["ngspice", "-b", "stability.sp"], cwd=folder,
                             capture_output=True, text=True, timeout=1800)
@@ -99,45 +118,69 @@ def run_sweep(folder, shift, stop):
 
 
 def read_sweep(folder):
+    """[(RST level, freq, closed-loop gain)] of one sweep, from the top of the ramp."""
+    path = os.path.join(folder, "steps.txt")
+    if not os.path.isfile(path):
+        raise StabilityError(f"{path}: no such file")
     steps = []
-    with open(os.path.join(folder, "steps.txt")) as handle:
-        for line in handle:
-            _, index, level = line.split()
-            steps.append((int(index), float(level)))
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if words == ["below", "unity"]:
+                continue
+            try:
+                tag, index, level = words
+                if tag != "step":
+                    raise ValueError(tag)
+                steps.append((int(index), float(level)))
+            except ValueError:
+                raise StabilityError(f"{path}: line {number} is not a step") from None
     if not steps:
-        raise StabilityError(f"no steps in {folder}")
+        raise StabilityError(f"{path}: no steps")
+    if [index for index, _ in steps] != list(range(len(steps))):
+        raise StabilityError(f"{path}: steps are not numbered from 0")
     sweep = []
     for index, level in steps:
-        data = np.loadtxt(os.path.join(folder, f"ac_{index}"), skiprows=1)
-        freq, gain = data[:, 0], data[:, 1] + 1j * data[:, 2]
+        try:
+            freq, gain = read_ac_table(os.path.join(folder, f"ac_{index}"), "gain")
+        except NoiseInputError as err:
+            raise StabilityError(str(err)) from None
         sweep.append((level, freq, gain))
     return sweep
 
 
 def worst_margin(sweep):
-    """Worst margin from the top of the ramp until the loop gain stays below unity."""
+    """Worst margin from the top of the ramp until the loop gain stays under unity.
+
+    Returns (margin in degrees, crossing frequency, RST level). A sweep whose
+    loop gain never falls under unity above 25 kHz has not been read to its
+    end and fails.
+    """
     worst = (np.inf, None, None)
+    ended = False
     for level, freq, closed in sweep:
         loop = closed / (1 - closed)
-        above = freq >= 25e3
         hits = unity_crossings(freq, loop)
         for f_c, margin in hits:
             if margin < worst[0]:
                 worst = (margin, f_c, level)
-        if not hits and np.max(np.abs(loop[above])) < 1:
+        if not hits and np.max(np.abs(loop[freq >= F_MIN_CROSSING])) < 1:
+            ended = True
             break
     if worst[1] is None:
         raise StabilityError("the loop never crossed unity gain")
+    if not ended:
+        raise StabilityError(f"the loop gain is still above unity at RST = {sweep[-1][0]:.3f} V")
     return worst
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    stop = 0.8
-    for name, sigmas in (("", 0), ("_m1_1sigma", 1), ("_m1_2sigma", 2)):
-        sweep = run_sweep(os.path.join(folder, f"shift{sigmas}"), sigmas * M1_SIGMA_V, stop)
-        margin, f_c, level = worst_margin(sweep)
+    for name, sigmas in SHIFTS:
+        # a threshold shifted down is a gate raised against RAMP
+        shift = -sigmas * M1_SIGMA_V
+        label = f"shift{sigmas:+d}" if sigmas else "nominal"
+        margin, f_c, level = worst_margin(run_sweep(os.path.join(folder, label), shift))
         print(f"phase_margin{name}_deg = {margin:.2f}")
         print(f"crossing{name}_mhz = {f_c / 1e6:.4g}")
         print(f"crossing{name}_rst_v = {level:.3f}")

@@ -57,9 +57,6 @@ else
   let deviation = abs(isink/final - 1)
   meas tran tsettle when deviation=0.02 cross=last
   let delay = (tsettle - t90)*1e6
-  if delay < 0
-    let delay = 0
-  end
 end
 let final_ua = final*1e6
 echo "final_ua = $&final_ua"

@@ -35,6 +35,12 @@ is one of that device's parts.  ``inoise_*`` columns are ignored.
 An AC table comes from a 1 A AC current source into FD, ``ac dec N FSTART
 FSTOP`` and ``wrdata FILE v(fd)``, so that the vector is FD's transimpedance
 in Ohm.
+
+One device's part of a density can be raised to the thermal noise of its
+conductance, 4kT g |H|^2, before the density is integrated, H being the AC
+voltage at FD per ampere injected across the device.  The kit's reset
+transistor needs this near VDS = 0 in subthreshold, where its model gives
+less than its conductance's thermal noise.
 """
 
 from __future__ import annotations
@@ -44,9 +50,11 @@ from pathlib import Path
 
 import numpy as np
 
+K_BOLTZMANN = 1.380649e-23
 TOTAL_NAME = "onoise_spectrum"
 CONTRIBUTION_PREFIX = "onoise"
 SUM_TOLERANCE = 0.01
+NEGLIGIBLE_SHARE = 1e-4
 FIT_TOLERANCE = 0.02
 
 
@@ -172,11 +180,18 @@ def _split_contributions(names):
     return devices
 
 
+def _integral(freq, psd):
+    integrand = psd * freq
+    return float(np.sum(0.5 * (integrand[1:] + integrand[:-1]) * np.diff(np.log(freq))))
+
+
 def read_noise_table(path):
     """Read a .noise table; return (freq, total_psd, {device: psd}).
 
     Every contribution and every part of one is checked first: a negative or
-    nan value raises ContributionError naming the device and the frequency.
+    nan value raises ContributionError naming the device and the frequency,
+    unless its negative part adds up to no more than 1e-4 of the total
+    variance, in which case it is read as zero.
     The device totals must then add up to onoise_spectrum within 1 % at every
     frequency (mismatches below 1e-12 of the largest total are ignored), or
     NoiseInputError names the frequency and both values.
@@ -211,6 +226,12 @@ def read_noise_table(path):
             if bad.size:
                 raise ContributionError(f"nan noise contribution from {where} "
                                         f"at {freq[bad[0]]:.3g} Hz")
+            # A switch far outside the noise path (a level shifter's fully-on
+            # pull-down) can come out below zero. Where that is a negligible
+            # share of the variance it is read as zero.
+            if np.any(values < 0) and np.all(np.isfinite(values)) and _integral(
+                    freq, np.clip(-values, 0, None)) <= NEGLIGIBLE_SHARE * _integral(freq, total):
+                values = vectors[name][0] = np.clip(values, 0, None)
             bad = np.flatnonzero(values < 0)
             if bad.size:
                 raise ContributionError(f"negative noise contribution from {where} "
@@ -281,6 +302,35 @@ def variance(freq, psd) -> float:
         raise NoiseInputError("variance got a negative density")
     integrand = psd * freq
     return float(np.sum(0.5 * (integrand[1:] + integrand[:-1]) * np.diff(np.log(freq))))
+
+
+def thermal_floor(transfer, conductance, temp_k):
+    """Density at FD of a conductance's thermal noise, 4kT g |H|^2.
+
+    transfer is the AC voltage at FD per ampere injected across the device
+    (V/A), conductance its g_ds in siemens.
+    """
+    transfer = np.asarray(transfer)
+    if transfer.ndim != 1 or len(transfer) < 2 or not np.all(np.isfinite(transfer)):
+        raise NoiseInputError("thermal floor needs a finite transfer on a frequency grid")
+    if not (math.isfinite(conductance) and conductance >= 0):
+        raise NoiseInputError(f"thermal floor got a conductance of {conductance} S")
+    if not (math.isfinite(temp_k) and temp_k > 0):
+        raise NoiseInputError(f"thermal floor got a temperature of {temp_k} K")
+    return 4 * K_BOLTZMANN * temp_k * conductance * np.abs(transfer) ** 2
+
+
+def floor_contribution(total, part, floor):
+    """Total density with one device's part raised to at least floor, per frequency."""
+    total, part, floor = (np.asarray(x, dtype=float) for x in (total, part, floor))
+    if not (total.ndim == 1 and total.shape == part.shape == floor.shape):
+        raise NoiseInputError("floor needs total, part and floor on one frequency grid")
+    for values, what in ((total, "total"), (part, "part"), (floor, "floor")):
+        if not np.all(np.isfinite(values)) or np.any(values < 0):
+            raise NoiseInputError(f"floor got a negative or nan {what} density")
+    if np.any(part > total * (1 + SUM_TOLERANCE)):
+        raise NoiseInputError("floor got a part larger than the total density")
+    return total - part + np.maximum(part, floor)
 
 
 # ---------------------------------------------------------------------------

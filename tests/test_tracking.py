@@ -486,3 +486,20 @@ def test_nan_contribution_names_device():
     with pytest.raises(ContributionError,
                        match=r"nan noise contribution from xloop\.xrst\.rbody at 1e\+04 Hz"):
         tracking.read_noise_table(CASES / "noise_nan_contribution.txt")
+
+
+@pytest.mark.parametrize("share, fails", [(1e-9, False), (1e-5, False), (1e-3, True), (0.04, True)])
+def test_negligible_negative_contribution(tmp_path, share, fails):
+    # a shifter's switch far from FD comes out a rounding error below zero
+    freq = np.logspace(0, 10, 101)
+    psd, _ = rc_node(1e6, C_FD, freq)
+    vectors = {"onoise_r1": psd, "onoise.m.xfix.xlk1.xmn1.msky130_fd_pr__nfet_g5v0d10v5":
+               -share * psd, "onoise_spectrum": psd}
+    path = write_table(tmp_path / "noise.txt", freq, vectors)
+    if fails:
+        with pytest.raises(ContributionError, match=r"xfix\.xlk1\.xmn1"):
+            tracking.read_noise_table(path)
+    else:
+        _, total, contributions = tracking.read_noise_table(path)
+        assert np.all(contributions["xfix.xlk1.xmn1"] == 0)
+        assert np.allclose(total, psd, rtol=1e-12)
