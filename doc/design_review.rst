@@ -10,8 +10,9 @@ who had only the requirements and the plan. Their findings are kept here with
 the failing case, its severity, the fix or the reason for none, and the test
 or run that covers it. Findings D1 to D12 come from the first round, R1 to R5
 from the check of the revised loop, S1 to S5 from the check of the
-gain-scheduled loop, and C1 to C5 from a second reading of the plan and the
-specification. Where a covering run is listed as pending, the row in
+gain-scheduled loop, C1 to C5 from a second reading of the plan and the
+specification, and T1 to T5 from the review of the plan's second revision
+against the first cut. Where a covering run is listed as pending, the row in
 signoff/pending names it.
 
 2. First round
@@ -245,3 +246,59 @@ the shortest run that shows it.
        SPEED latched at frame start only.
      - sequencer_cosim runs two frames of two rows; the self-checking
        sequencer bench is pending.
+
+6. Second revision of the plan
+==============================
+
+These cases were found by reading the second revision of the plan (gated OTA,
+a window placed by M1's resistance, measured budgets) against the first cut's
+netlists and results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A 0.3 V window cannot hold the freeze band (9.2 n U_T) and the
+       19.3 mV sigma between M1 and its sensing fingers; at 6 us and ff_hot
+       the freeze lands 1.1 sigma before the fast bottom.
+     - Misses the 6 us row for about one pixel in seven at ff_hot
+     - Each speed's window is centred on its own freeze point and made
+       about 0.35 to 0.4 V wide.
+     - noise and stability benches print their figures with M1 shifted by
+       -2 and +2 sigma against the sensing fingers, at every corner.
+   * - T2
+     - The 1 us edge budget does not close from VDD: the top takes 0.21 to
+       0.35 us and the replica keeps releasing charge into the window.
+     - Misses the 1 us edge time or window slope
+     - RST's high level is clamped to about B + 1.6 V during the reset; the
+       edge is budgeted segment by segment.
+     - rampgen_block prints each segment's time and slope at every corner;
+       the noise bench fails on an edge longer than 6 us or 1 us.
+   * - T3
+     - OTAEN rising while SHS tracks kicks the column line by 10 to 20 mV.
+     - Misses settle at ss_cold
+     - Only the tail is switched, the bias reference keeps running, and
+       OTAEN rises in the break after SHS opens.
+     - column bench, whose settle figure and SHS sample include the enable.
+   * - T4
+     - B starts at 0 V after power-up and leaks back after a long idle, so
+       the first delivered row freezes FD at least 0.2 V low.
+     - Bad first row; benches that start from an operating point measure it
+     - The sequencer runs a priming row (3 us hard reset, no samples) after
+       RESET_N and at every frame start; benches start from a preceding row.
+     - sequencer_cosim bench (priming row timing); offset bench runs two
+       rows and reads the second.
+   * - T5
+     - Thousands of replica fingers extracted as separate devices multiply
+       the loop-core benches' run time about a hundred times.
+     - CI time
+     - Equal fingers are merged into one device with m and mult in the
+       netlist the benches simulate, checked against the schematic.
+     - loop core's analog configuration (LVS of the merged netlist); CI
+       time printed in the README.
