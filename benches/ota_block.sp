@@ -28,6 +28,13 @@ venb     enb_s   0       0
 ren      en_s    en      1k
 renb     enb_s   enb     1k
 
+* held node B of the OTAs whose replica is off, kept out of a floating
+* operating point by a leak to its usual level
+vbhold   bhold   0       1.55
+rba      ba      bhold   1g
+rbb      bb      bhold   1g
+rbd      bd      bhold   1g
+
 * VREF through its source impedance
 vvref    vref_s  0       1.4
 rvref    vref_s  vref    1k
@@ -79,7 +86,7 @@ cind     ind     0       2p
 set num_threads=1
 
 * DC gain and input offset at the input level that puts OUT at 1.55 V
-dc vina 1.30 1.50 0.5m
+dc vina 1.30 1.50 2m
 let gain = -deriv(v(outa))
 meas dc vbalance find v(ina) when v(outa)=1.55
 meas dc dcgain   find gain   when v(outa)=1.55
@@ -97,7 +104,7 @@ alter vina dc = balance
 
 * DC gain and supply current over the bias spread
 alter iref dc = 0.7u
-dc vina 1.30 1.50 0.5m
+dc vina 1.30 1.50 2m
 let gain = -deriv(v(outa))
 let idd = (-i(vcore) - i(vsinka)) * 1e6
 meas dc dcgain70 find gain when v(outa)=1.55
@@ -105,7 +112,7 @@ meas dc idd70    find idd  when v(outa)=1.55
 echo "dc_gain_bias70 = $&dcgain70"
 echo "idd_ua_bias70 = $&idd70"
 alter iref dc = 1.4u
-dc vina 1.30 1.50 0.5m
+dc vina 1.30 1.50 2m
 let gain = -deriv(v(outa))
 let idd = (-i(vcore) - i(vsinka)) * 1e6
 meas dc dcgain140 find gain when v(outa)=1.55
