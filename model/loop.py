@@ -24,8 +24,9 @@ K_BOLTZMANN = 1.380649e-23
 F_MIN_CROSSING = 25e3
 
 # state indices
-OUT, VRD, FD, COL, HOLD, MIRROR = range(6)
-NAMES = ("out", "vrd", "fd", "col", "hold", "mirror")
+OUT, VRD, FD, COL, HOLD, MIRROR, FOLD = range(7)
+NAMES = ("out", "vrd", "fd", "col", "hold", "mirror", "fold")
+STATES = len(NAMES)
 
 
 # ---------------------------------------------------------------------------
@@ -46,6 +47,7 @@ class Loop:
     c_hold: float = 30e-12        # held node B
     mirror_pole_hz: float = 0.0   # recycling mirror pole; 0 means none
     mirror_ratio: float = 3.0     # recycling ratio k, zero at (1 + k) times the pole
+    ota_pole_hz: float = 0.0      # folding and output-mirror nodes as one pole; 0 means none
     n_ut: float = 0.030           # subthreshold slope n kT/q of M1
     temp_k: float = 300.15
     g_spec: float = 1.1e-6        # M1 specific conductance (EKV interpolation)
@@ -86,7 +88,7 @@ def _stamp(matrix, a, b, g):
 
 def matrices(loop: Loop, g_r: float):
     """C, G (C dx/dt = -G x + N w), the noise map N and intensities W (2kTg)."""
-    n = 6
+    n = STATES
     cap = np.zeros((n, n))
     cond = np.zeros((n, n))
     cap[OUT, OUT] = loop.c_out + loop.c_replica
@@ -95,6 +97,7 @@ def matrices(loop: Loop, g_r: float):
     cap[COL, COL] = loop.c_col
     cap[HOLD, HOLD] = loop.c_hold
     cap[MIRROR, MIRROR] = 1.0
+    cap[FOLD, FOLD] = 1.0
 
     g_rep = loop.g_replica(g_r) if loop.alpha > 0 else 0.0
     g_k1 = 1.0 / loop.r_k1
@@ -131,6 +134,14 @@ def matrices(loop: Loop, g_r: float):
 
 
 def _ota_stamp(loop: Loop, cond, source):
+    # the OTA's inner nodes lag its input by one pole
+    if loop.ota_pole_hz > 0:
+        wf = 2 * math.pi * loop.ota_pole_hz
+        cond[FOLD, FOLD] += wf
+        cond[FOLD, source] -= wf
+        source = FOLD
+    else:
+        cond[FOLD, FOLD] += 1.0
     if loop.mirror_pole_hz > 0:
         k = loop.mirror_ratio
         wp = 2 * math.pi * loop.mirror_pole_hz
@@ -152,13 +163,13 @@ def loop_gain(loop: Loop, g_r: float, freq):
     opened = cond.copy()
     opened[:, COL] = 0.0
     opened[COL, COL] = loop.gm_follower
-    probe = np.zeros((6, 6))
+    probe = np.zeros((STATES, STATES))
     _ota_stamp(loop, probe, COL)
     # the probe column holds the OTA terms that the column line would have driven
     drive = -probe[:, COL]
     w = 2j * math.pi * np.asarray(freq, dtype=float)
     system = opened[None, :, :] + w[:, None, None] * cap[None, :, :]
-    x = np.linalg.solve(system, np.broadcast_to(drive, (len(w), 6))[..., None])
+    x = np.linalg.solve(system, np.broadcast_to(drive, (len(w), STATES))[..., None])
     return -x[:, COL, 0]
 
 
@@ -304,6 +315,13 @@ TABLE_ROWS = {
 }
 
 
+# Second cut at tt, from the OTA block bench (gm 346 uS, gain 10.4, unity gain
+# at 8.97 MHz with -132.6 degrees into 4 pF, which a single inner pole at
+# 7.3 MHz reproduces) and the 6000-finger replica (alpha = 6000 C_FD / C_v).
+SECOND_CUT = dict(gm=346e-6, k_max=10.4, alpha=9.2, c_out=0.3e-12, c_replica=0.6e-12,
+                  c_fd=4.6e-15, c_col=3.1e-12, gm_follower=250e-6, ota_pole_hz=7.3e6)
+
+
 def table(rows=TABLE_ROWS, corners=("ss_cold", "tt", "ff_hot"), base=None):
     base = base or Loop()
     result = {}
@@ -325,11 +343,16 @@ def table(rows=TABLE_ROWS, corners=("ss_cold", "tt", "ff_hot"), base=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="reset-loop model")
     parser.add_argument("--table", action="store_true", help="the budget table")
+    parser.add_argument("--second-cut", action="store_true",
+                        help="the second cut's measured design point")
     parser.add_argument("--gm", type=float, default=1e-3)
     parser.add_argument("--k-max", type=float, default=20.0)
     parser.add_argument("--alpha", type=float, default=15.0)
     parser.add_argument("--mirror-hz", type=float, default=0.0)
     parser.add_argument("--c-replica", type=float, default=0.0)
+    parser.add_argument("--ota-pole-hz", type=float, default=0.0)
+    parser.add_argument("--c-col", type=float, default=2.5e-12)
+    parser.add_argument("--gm-follower", type=float, default=300e-6)
     parser.add_argument("--window", type=float, nargs=2, default=None,
                         help="shaped edge: slow between these RST levels")
     args = parser.parse_args(argv)
@@ -341,8 +364,13 @@ def main(argv=None):
             )
             print(f"{name:16s} {cells}")
         return 0
-    loop = Loop(gm=args.gm, k_max=args.k_max, alpha=args.alpha,
-                mirror_pole_hz=args.mirror_hz, c_replica=args.c_replica)
+    if args.second_cut:
+        loop = Loop(**SECOND_CUT)
+    else:
+        loop = Loop(gm=args.gm, k_max=args.k_max, alpha=args.alpha,
+                    mirror_pole_hz=args.mirror_hz, c_replica=args.c_replica,
+                    ota_pole_hz=args.ota_pole_hz, c_col=args.c_col,
+                    gm_follower=args.gm_follower)
     for corner in CORNERS:
         scaled, stretch = at_corner(loop, corner)
         pm, f_c, g_r = worst_phase_margin(scaled)

@@ -133,3 +133,21 @@ def test_plan_table(table, row, figure, corner, planned):
     allowed = 5.0 if figure == "pm" else 1.0
     value = table[row][corner][figure]
     assert low - allowed <= value <= high + allowed, f"{row} {corner} {figure} = {value:.2f}"
+
+
+# ---------------------------------------------------------------------------
+# calibration against the transistors
+# ---------------------------------------------------------------------------
+# The stability bench read 65.6 degrees at tt on the second cut's schematic.
+# Without the OTA's inner pole the model reads about 13 degrees high.
+def test_second_cut_phase_margin_near_transistors():
+    scaled, _ = loop.at_corner(loop.Loop(**loop.SECOND_CUT), "tt")
+    assert abs(loop.worst_phase_margin(scaled)[0] - 65.6) < 5.0
+
+
+def test_inner_pole_costs_phase_margin():
+    point = dict(loop.SECOND_CUT)
+    with_pole = loop.worst_phase_margin(loop.Loop(**point))[0]
+    point["ota_pole_hz"] = 0.0
+    without = loop.worst_phase_margin(loop.Loop(**point))[0]
+    assert without - with_pole > 5.0
