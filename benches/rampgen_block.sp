@@ -5,7 +5,7 @@ rampgen block bench
 .include design/rampgen.spice
 .include design/colload.spice
 .include design/levelshift.spice
-.option num_threads=1
+.option num_threads=1 method=gear
 
 * ---------------------------------------------------------------------------
 * supply and bias
@@ -22,32 +22,40 @@ XBIAS   COL VDD IBIAS VDD VDD VDD 0 colload
 * held reset level and replica
 * ---------------------------------------------------------------------------
 * REF is the OTA's held node: 30 pF, refreshed through the replica from the OTA
-* output. VREFPIN reads the charge that the ramp generator itself takes from it.
+* output. VREFPIN reads the charge that the ramp generator itself takes from it,
+* and VREPD and VREPS the channel charge that the replica releases.
 VREFS   REFS     0        1.55
 RREF    REFS     REF      10Meg
 XHOLD   REF      0        sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=16
 VREFPIN REF      REFPIN   0
 VOTA    OTAS     0        1.55
-ROTA    OTAS     OTA      20k
+ROTA    OTAS     OTA      2k
 COTA    OTA      0        2p
-XREP    OTA OUT REF 0     sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.06 ad=0.06 ps=0.71 pd=0.71 mult=5500 m=5500
+VREPD   OTA      REPD     0
+VREPS   REF      REPS     0
+XREP    REPD OUT REPS 0   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.06 ad=0.06 ps=0.71 pd=0.71 mult=5500 m=5500
 CLINE   OUT      0        2.3p
 
 * ---------------------------------------------------------------------------
 * controls
 * ---------------------------------------------------------------------------
-* Edges with OFF held low: 6 us from 3 us, 1 us from 14 us after a 3 us priming
-* reset at the new speed. Rows for the supply current: 6 us from 17 us (10.6 us),
-* 1 us from 28 us (4.8 us), OFF in the last clock of each ramp phase.
+* Every change of speed is followed by a priming reset of 3 us, as at a frame start.
+* Edges with OFF held low: 6 us from 3 us, 1 us from 14 us. Rows for the supply
+* current: 6 us from 26 us (10.6 us), 1 us from 42 us (4.8 us), each with OFF in
+* the last clock of its ramp phase.
 VINL    INL      0        PWL(0 {vdd_logic} 3u {vdd_logic} 3.001u 0 11u 0 11.001u {vdd_logic} 14u {vdd_logic} 14.001u 0
-+                             17u 0 17.001u {vdd_logic} 18u {vdd_logic} 18.001u 0
-+                             28u 0 28.001u {vdd_logic} 29u {vdd_logic} 29.001u 0)
++                             17u 0 17.001u {vdd_logic} 20u {vdd_logic} 20.001u 0
++                             26u 0 26.001u {vdd_logic} 27u {vdd_logic} 27.001u 0
++                             37u 0 37.001u {vdd_logic} 40u {vdd_logic} 40.001u 0
++                             42u 0 42.001u {vdd_logic} 43u {vdd_logic} 43.001u 0)
 VSLOWL  SLOWL    0        PWL(0 {vdd_logic} 10.5u {vdd_logic} 10.501u 0 16.5u 0 16.501u {vdd_logic}
-+                             27.7u {vdd_logic} 27.701u 0)
++                             36.7u {vdd_logic} 36.701u 0)
 VOFFL   OFFL     0        PWL(0 0 10u 0 10.001u {vdd_logic} 10.02u {vdd_logic} 10.021u 0
 +                             16u 0 16.001u {vdd_logic} 16.02u {vdd_logic} 16.021u 0
-+                             24.98u 0 24.981u {vdd_logic} 25u {vdd_logic} 25.001u 0
-+                             30.18u 0 30.181u {vdd_logic} 30.2u {vdd_logic} 30.201u 0)
++                             25u 0 25.001u {vdd_logic} 25.02u {vdd_logic} 25.021u 0
++                             33.98u 0 33.981u {vdd_logic} 34u {vdd_logic} 34.001u 0
++                             41.18u 0 41.181u {vdd_logic} 41.2u {vdd_logic} 41.201u 0
++                             44.18u 0 44.181u {vdd_logic} 44.2u {vdd_logic} 44.201u 0)
 XLIN    INL    IN    INX    VDDL VDD 0 levelshift
 XLSLOW  SLOWL  SLOW  SLOWX  VDDL VDD 0 levelshift
 XLOFF   OFFL   OFF   OFFX   VDDL VDD 0 levelshift
@@ -57,19 +65,23 @@ CWOFF   OFF      0        10f
 
 XDUT    IN SLOW OFF OUT IBIAS REFPIN VDDR 0 rampgen
 
-.tran 1n 32.8u 0 5n
+.tran 1n 46.8u 0 5n
 
 * ---------------------------------------------------------------------------
 * measurements
 * ---------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(vdd) v(out) v(in) v(ref) v(xdut.top) v(xdut.bot) i(vmeas) i(vrefpin)
+save v(vdd) v(out) v(in) v(ref) v(xdut.top) v(xdut.ze) i(vmeas) i(vrefpin) i(vrepd) i(vreps)
 run
 
 let supply = v(vdd)[0]
 let half   = 0.5*supply
 let low    = 0.01*supply
+let tenth  = 0.1*supply
+
+* The window starts where TOP falls and ends where ZE starts to rise. ZE is read at a
+* tenth of VDD because the latch clears, and the bottom starts, before ZE reaches half.
 
 * 6 us edge
 meas tran t_fall_6us   when v(in)=$&half fall=1 td=2u
@@ -78,12 +90,14 @@ meas tran high_6us find v(out) at=$&t_before_6us
 let level_6us = 0.99*high_6us
 meas tran t_start_6us  when v(out)=$&level_6us fall=1 td=$&t_fall_6us
 meas tran t_window_6us when v(xdut.top)=$&half fall=1 td=$&t_fall_6us
-meas tran t_bottom_6us when v(xdut.bot)=$&half rise=1 td=$&t_fall_6us
+meas tran t_bottom_6us when v(xdut.ze)=$&tenth rise=1 td=$&t_fall_6us
 meas tran t_end_6us    when v(out)=$&low fall=1 td=$&t_fall_6us
 meas tran v_window_6us find v(out) at=$&t_window_6us
 meas tran v_bottom_6us find v(out) at=$&t_bottom_6us
 meas tran ref_6us      find v(ref) at=$&t_window_6us
 meas tran q_ref_6us    integ i(vrefpin) from=$&t_fall_6us to=$&t_end_6us
+meas tran q_rd_6us     integ i(vrepd) from=$&t_start_6us to=$&t_window_6us
+meas tran q_rs_6us     integ i(vreps) from=$&t_start_6us to=$&t_window_6us
 let edge_6us_us          = (t_end_6us - t_start_6us)*1e6
 let top_6us_us           = (t_window_6us - t_start_6us)*1e6
 let window_6us_us        = (t_bottom_6us - t_window_6us)*1e6
@@ -95,6 +109,7 @@ let high_6us_ref_v       = high_6us - ref_6us
 let window_start_6us_v   = v_window_6us - ref_6us
 let window_end_6us_v     = v_bottom_6us - ref_6us
 let ref_shift_6us_uv     = q_ref_6us/30p*1e6
+let top_charge_6us_pc    = (q_rd_6us + q_rs_6us)*1e12
 
 * 1 us edge
 meas tran t_fall_1us   when v(in)=$&half fall=1 td=13.5u
@@ -103,12 +118,14 @@ meas tran high_1us find v(out) at=$&t_before_1us
 let level_1us = 0.99*high_1us
 meas tran t_start_1us  when v(out)=$&level_1us fall=1 td=$&t_fall_1us
 meas tran t_window_1us when v(xdut.top)=$&half fall=1 td=$&t_fall_1us
-meas tran t_bottom_1us when v(xdut.bot)=$&half rise=1 td=$&t_fall_1us
+meas tran t_bottom_1us when v(xdut.ze)=$&tenth rise=1 td=$&t_fall_1us
 meas tran t_end_1us    when v(out)=$&low fall=1 td=$&t_fall_1us
 meas tran v_window_1us find v(out) at=$&t_window_1us
 meas tran v_bottom_1us find v(out) at=$&t_bottom_1us
 meas tran ref_1us      find v(ref) at=$&t_window_1us
 meas tran q_ref_1us    integ i(vrefpin) from=$&t_fall_1us to=$&t_end_1us
+meas tran q_rd_1us     integ i(vrepd) from=$&t_start_1us to=$&t_window_1us
+meas tran q_rs_1us     integ i(vreps) from=$&t_start_1us to=$&t_window_1us
 let edge_1us_us          = (t_end_1us - t_start_1us)*1e6
 let top_1us_us           = (t_window_1us - t_start_1us)*1e6
 let window_1us_us        = (t_bottom_1us - t_window_1us)*1e6
@@ -120,17 +137,18 @@ let high_1us_ref_v       = high_1us - ref_1us
 let window_start_1us_v   = v_window_1us - ref_1us
 let window_end_1us_v     = v_bottom_1us - ref_1us
 let ref_shift_1us_uv     = q_ref_1us/30p*1e6
+let top_charge_1us_pc    = (q_rd_1us + q_rs_1us)*1e12
 
 * pull-up, IN rising to 90% of the clamped level
-meas tran t_rise_in when v(in)=$&half rise=1 td=16.9u
-meas tran high_row  find v(out) at=17.99u
+meas tran t_rise_in when v(in)=$&half rise=1 td=25.9u
+meas tran high_row  find v(out) at=26.99u
 let level = 0.9*high_row
 meas tran t_rise_out when v(out)=$&level rise=1 td=$&t_rise_in
 let rise_ns = (t_rise_out - t_rise_in)*1e9
 
 * supply current over one row of each speed
-meas tran i_6us avg i(vmeas) from=17u to=27.6u
-meas tran i_1us avg i(vmeas) from=28u to=32.8u
+meas tran i_6us avg i(vmeas) from=26u to=36.6u
+meas tran i_1us avg i(vmeas) from=42u to=46.8u
 let isupply_6us_ua = i_6us*1e6
 let isupply_1us_ua = i_1us*1e6
 let power_6us_uw   = i_6us*supply*1e6
@@ -147,6 +165,7 @@ echo "high_6us_ref_v = $&high_6us_ref_v"
 echo "window_start_6us_v = $&window_start_6us_v"
 echo "window_end_6us_v = $&window_end_6us_v"
 echo "ref_shift_6us_uv = $&ref_shift_6us_uv"
+echo "top_charge_6us_pc = $&top_charge_6us_pc"
 echo "edge_1us_us = $&edge_1us_us"
 echo "top_1us_us = $&top_1us_us"
 echo "window_1us_us = $&window_1us_us"
@@ -158,6 +177,7 @@ echo "high_1us_ref_v = $&high_1us_ref_v"
 echo "window_start_1us_v = $&window_start_1us_v"
 echo "window_end_1us_v = $&window_end_1us_v"
 echo "ref_shift_1us_uv = $&ref_shift_1us_uv"
+echo "top_charge_1us_pc = $&top_charge_1us_pc"
 echo "rise_ns = $&rise_ns"
 echo "isupply_6us_ua = $&isupply_6us_ua"
 echo "isupply_1us_ua = $&isupply_1us_ua"
