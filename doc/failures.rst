@@ -80,6 +80,72 @@ schematic at tt unless a corner is named.
    PMOS mirrors with L = 4 um made the reference move by 11 % at ff_hot.
    Fix: L = 12 um.
 
+1.15 OTA gain against the phase margin, second cut
+   With 240 um2 input devices, recycling mirrors at twice the first cut's
+   area, 29 tail units and the gain resistor scaled to keep a gain of 15,
+   the stability bench read 54.2 degrees at tt and 49.0 at ff_hot. The
+   worst crossing sits near 1 MHz where the replica hands the output over
+   to the gain resistor, and each unit of gain costs about 1.2 degrees
+   there. A gain resistor of 0.35/60 gave 59.4 degrees at tt, 8000 replica
+   fingers 59.0, and the first cut's mirror area 55.6. Fix: 6000 fingers
+   and a 0.35/50 gain resistor, for a gain of 10.4 and 65.6, 93.1 and 59.9
+   degrees at tt, ss_cold and ff_hot. A 33-unit tail with a 0.35/45
+   resistor read 58.2 degrees at ff_hot and was not taken.
+
+1.16 Gain resistor tied to the held node
+   Returning the gain resistor to B instead of X removes the OTA's
+   systematic offset, because B holds OUT's own level. The stability bench
+   then found crossings at 26 to 35 kHz with 17 to 20 degrees at every
+   corner, because the resistor and B's 30 pF leave the OTA's full gain
+   below about 100 kHz. Fix: none; the resistor stays on X.
+
+1.17 Floating held node in the OTA block bench
+   The block bench took 4.5 minutes a corner because B, with the replica
+   off, had no DC path, and in the sign-off's HSPICE-compatible mode every
+   DC point of the OTA then needed gmin stepping. Fix: B is held through
+   1 GOhm at its usual level, and the sweeps use 2 mV steps (1.3 minutes,
+   same figures).
+
+1.18 Sample-hold follower current
+   The followers ran at 3 uA. Fix: 2 uA, which still settles the held level
+   into the next stage's 0.5 pF to 0.1 % of a 0.6 V step in 339 ns at
+   ss_cold (samplehold_block).
+
+1.19 Ramp window sensing fingers on the held node
+   Six M1-sized sensing fingers with their source on REF drew 0.3 to 1 pC
+   from B each ramp, 1 to 3 mV on its 30 pF. Fix: an amplifier holds the
+   fingers' source at REF and sees REF only at a gate, which leaves 57 to
+   88 uV a ramp.
+
+1.20 Ramp legs kicking their bias
+   The legs' drains rose as they switched on at the start of the ramp and
+   lifted the mirror gate by 25 to 60 mV through their overlap, so the
+   1 us top and the early window ran 30 % fast. Fix: a cascode, window legs
+   that already conduct during the reset, and a diode of its own for the
+   top leg.
+
+1.21 Gated ramp reference too slow to restart
+   The mirror gate carries about 0.5 pF at 0.25 uA and took 1.2 us to
+   restart from 0 V, which left the window end 12 % short. Fix: the
+   diodes are opened and every mirror output switched off while idle, so
+   the gates keep their levels between rows. The resistor chain that sets
+   the clamp and window end dumped 0.1 to 0.3 V into their hold capacitors
+   as it restarted. Fix: switched hold capacitors, with the chain's ends
+   left at VHI while it is off.
+
+1.22 Ramp comparator logic
+   A clamp comparator's second stage fought its reset device (20 uA during
+   the top), and floating or slowly falling comparator outputs caused
+   shoot-through of up to 7.5 pC a row. Fix: first stages held high and
+   outputs held low while idle, and the sinks returned to VSS. A single
+   switched 40 uA pull-up left 0.15 V of ripple at the clamp. Fix: a strong
+   source up to VHI and a weak one to the clamp.
+
+1.23 Enable latch race at sf, 3.6 V, 85 C
+   The enable latch drove its whole load itself, so the bottom switch was
+   released before the latch had settled and set it again, and the bottom
+   slowed to 5.6 V/us. Fix: buffered latch outputs.
+
 2. Benches
 ==========
 
