@@ -33,7 +33,7 @@ ROTA    OTAS     OTA      2k
 COTA    OTA      0        2p
 VREPD   OTA      REPD     0
 VREPS   REF      REPS     0
-XREP    REPD OUT REPS 0   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.06 ad=0.06 ps=0.71 pd=0.71 mult=5500 m=5500
+XREP    REPD OUT REPS 0   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.06 ad=0.06 ps=0.71 pd=0.71 mult=6000 m=6000
 CLINE   OUT      0        2.3p
 
 * ---------------------------------------------------------------------------

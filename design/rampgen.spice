@@ -40,14 +40,17 @@ XMNI2   SLOWB SLOW  VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1
 * ---------------------------------------------------------------------------
 * While the latch is clear both diodes are opened and all mirror outputs are
 * switched off, so PB and NX hold their levels on the mirror gates and the mirrors
-* restart at their own currents.
+* restart at their own currents. The NX diode runs at 1 uA, because the window legs'
+* drains kick NX as RST rises. At 0.25 uA it had not recovered by the end of a 1 us
+* reset at ss_cold, so VLO was sampled 30 to 45 mV low and the next 6 us edge ran
+* 0.6 us longer than the first.
 XMPB    PBD   PB    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=1    l=4   as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=4 m=4  ; 0.25 uA units
 XMPBD   PB    ONB   PBD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMPBS   PBD   ONB   IBIAS VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMPX    NXP   PB    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=1    l=4   as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMPX    NXP   PB    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=1    l=4   as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=4 m=4
 XMPXS   NX    ONB   NXP   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMNXS   NXD   EN    NX    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMNX    NXD   NX    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=4   as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=5 m=5  ; leg unit, 50 nA
+XMNX    NXD   NX    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=4   as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=20 m=20 ; leg unit, 50 nA
 
 * ---------------------------------------------------------------------------
 * window reference
@@ -57,9 +60,12 @@ XMNX    NXD   NX    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=4   as=0.2
 * that current with FD at the last reset level. REF sees only a gate. The chain puts
 * the clamp level VCL above VHI and the window's end VLO below it, both as a bias
 * current times a poly resistor, so the widths are proportional to absolute temperature.
-* All of it runs during the reset only, when REF is the new reset level. VHI and VLO
-* are then held on their capacitors through the ramp, and the chain's ends float to
-* VHI, so that closing the switches at the next reset moves VCL and VLO little.
+* The trip currents put each window's start 0.05 to 0.2 V above the RST level where
+* M1 passes 1 GOhm, which leaves the loop time to recover from the top segment's
+* charge before M1 turns off. All of it runs during the reset only, when REF is the
+* new reset level. VHI and VLO are then held on their capacitors through the ramp,
+* and the chain's ends float to VHI, so that closing the switches at the next reset
+* moves VCL and VLO little.
 XMOTS   NOS   IN    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMOT    NOT   NX    NOS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=4   as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=5 m=5
 XMOA    NOA   REF   NOT   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -70,15 +76,15 @@ XMOLB   VHI   NOA   VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=1    l=2   as=0.2
 XCHI    VHI   VSS               sky130_fd_pr__cap_mim_m3_1   w=16   l=16                                   ; dominant pole, then holds VHI
 
 XMSEN   VDD   VHI   SF    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.06 ad=0.06 ps=0.71 pd=0.71 mult=6 m=6
-XMTR1   SF    NX    NTS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20  as=0.13 ad=0.13 ps=1.5  pd=1.5  mult=5 m=5   ; 6 us trip, about 20 nA
+XMTR1   SF    NX    NTS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20  as=0.13 ad=0.13 ps=1.5  pd=1.5  mult=16 m=16 ; 6 us trip, about 70 nA
 XMTRS   SF    SLOWB NTR   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.13 ad=0.13 ps=1.5  pd=1.5
-XMTR2   NTR   NX    NTS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20  as=0.13 ad=0.13 ps=1.5  pd=1.5  mult=7 m=7   ; 1 us trip, with XMTR1
+XMTR2   NTR   NX    NTS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20  as=0.13 ad=0.13 ps=1.5  pd=1.5  mult=8 m=8   ; 1 us trip, about 100 nA with XMTR1
 XMTRE   NTS   IN    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.13 ad=0.13 ps=1.5  pd=1.5
 
 XMCP    VCP   PB    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=1    l=4   as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=2 m=2
 XMCPE   VCR   INB   VCP   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.13 ad=0.13 ps=1.5  pd=1.5
 XMCPS   VCL   INB   VCR   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.13 ad=0.13 ps=1.5  pd=1.5
-XRC     VCR   VHI   VSS         sky130_fd_pr__res_high_po    w=0.35 l=700                                  ; top segment, 0.35 V
+XRC     VCR   VHI   VSS         sky130_fd_pr__res_high_po    w=0.35 l=300                                  ; top segment, 0.15 V
 XRW     VHI   VLR   VSS         sky130_fd_pr__res_high_po    w=0.35 l=730                                  ; window, 0.375 V with the comparators' lag
 XMCNS   VLO   INB   VLR   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.13 ad=0.13 ps=1.5  pd=1.5
 XMCNE   VLR   IN    NCN   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.13 ad=0.13 ps=1.5  pd=1.5
@@ -138,12 +144,19 @@ XMNE2   BOT   ZEB   VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1
 * ---------------------------------------------------------------------------
 * pull-up, clamp and pull-downs
 * ---------------------------------------------------------------------------
-* The follower takes RST to about VDD minus a threshold in a few ns, the strong
-* source on to VHI, where the start comparator's first stage (YS) stops it, and the
-* weak source on to VCL, where ZC holds it while the window legs draw. One source of
-* 40 uA switched by ZC left a ripple of 0.15 V on RST at 1 us, and one of 20 uA did
-* not reach VCL within the reset at ss_cold.
-XMPF    VDD   IN    OUT   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4    l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* The follower takes RST close to VHI in a few ns, the strong source on to VHI,
+* where the start comparator's first stage (YS) stops it, and the weak source on to
+* VCL, where ZC holds it while the window legs draw. The follower's gate sits one
+* PMOS VGS above VHI, not at VDD. With its gate on IN it reached VDD minus a threshold,
+* about B + 1.36 V at ff_hot, far above VCL, and the top segment then released about
+* 2 pC of replica charge. At 3.0 V the gate level is limited by VDD as before.
+* One source of 40 uA switched by ZC left a ripple of 0.15 V on RST at 1 us, and one
+* of 20 uA did not reach VCL within the reset at ss_cold.
+XMPFS   NPF   INB   VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMPF    NPF   FG    OUT   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4    l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMFB    NFB   PB    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=1    l=4   as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=4 m=4   ; 1 uA
+XMFBS   FG    INB   NFB   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.13 ad=0.13 ps=1.5  pd=1.5
+XMFG    VSS   VHI   FG    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMPU    NPU   PB    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=4    l=1   as=1.16 ad=1.16 ps=8.58 pd=8.58  mult=6 m=6   ; about 30 uA
 XMPUC   NPC   YS    NPU   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMPW    NPW   PB    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=4    l=1   as=1.16 ad=1.16 ps=8.58 pd=8.58  mult=3 m=3   ; about 15 uA
@@ -160,14 +173,20 @@ XMBOT   OUT   ONB   VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 as=0.2
 * drains by about 0.8 V and kick NX through their overlap, which raised the first
 * part of the 1 us window by a third. The top leg hangs on a diode of its own for
 * the same reason, fed only during the reset and the top segment.
+* The window legs are as weak as the edge times allow, because the freeze bandwidth
+* is the slope over n U_T. The slowest edges in the loop core, from VCL to 0 V, are
+* about 5.5 us and 0.9 us, both at ss_cold. XMW6A and XMW6B in series carry half a
+* unit's current in weak inversion, which makes the 6 us legs 6.5 units.
 XMPC    NVP   PB    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=1    l=4   as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMPCS   NVC   ONB   NVP   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.13 ad=0.13 ps=1.5  pd=1.5
 XMDC1   NVC   NVC   NVC1  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=4   as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMDC2   NVC1  NVC1  VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=4   as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMSW    OUT   NVC   N1    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=10   l=0.5 as=2.9  ad=2.9  ps=20.58 pd=20.58
-XMW6    N1    NX    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=4   as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=7 m=7   ; 6 us window
+XMW6    N1    NX    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=4   as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=6 m=6   ; 6 us window
+XMW6A   N1    NX    N1H   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=4   as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMW6B   N1H   NX    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=4   as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMSS    N1    SLOWB N2    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMW1    N2    NX    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=4   as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=52 m=52 ; 1 us window, with XMW6
+XMW1    N2    NX    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=4   as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=40 m=40 ; 1 us window, with XMW6
 XMST1   N1    TOP   N3    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4    l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMTOP   N3    NT    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2    l=1   as=0.58 ad=0.58 ps=4.58 pd=4.58 mult=22 m=22 ; top, about 2.7 V/us at 1 us
 XMPTD   NTP   PB    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=1    l=4   as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=2 m=2
