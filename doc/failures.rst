@@ -146,6 +146,39 @@ schematic at tt unless a corner is named.
    released before the latch had settled and set it again, and the bottom
    slowed to 5.6 V/us. Fix: buffered latch outputs.
 
+1.24 Ramp top above the clamp at ff_hot
+   The pull-up follower's gate was on IN, so at ff_hot, where B sits near
+   1.22 V, it raised RST to VDD less a threshold (about B + 1.36 V), well
+   above the clamp. The top segment was 0.7 to 0.9 V and released about
+   2 pC of replica charge. Fix: the follower's gate is held one PMOS
+   gate-source drop above the window reference, so the clamp sets the high
+   level (top 0.27 V, 0.56 to 0.97 pC at every corner).
+
+1.25 Second ramp of a frame longer at ss_cold
+   The ramp mirror's diode ran at 0.25 uA and had not recovered from the
+   window legs' kick within a 1 us hard reset, so the window end was held
+   30 to 45 mV low and the second 6 us edge ran 0.6 us longer than the
+   first. Fix: the diode runs at 1 uA; first and second rows now agree
+   within 0.05 us.
+
+1.26 Slower 1 us window with the loop still recovering
+   Slowing the 1 us window alone lowered the estimate from 3.35 to 3.19 dB
+   at tt, because the loop froze near the window start while FD was still
+   recovering from the top's charge. Fix: a smaller top and a higher 1 us
+   trip current (100 nA), which start the window 0.05 to 0.2 V above the
+   point where M1 reaches 1 GOhm (5.32 dB at tt, estimate).
+
+1.27 Loop-core layout against its schematic
+   LVS kept the input quad's dummies as an extra device, because their
+   gates were on VSS and both diffusions on TAIL. Fix: their gates are tied
+   to TAIL too, so LVS drops them and they stay off. The estimated wire
+   capacitors in the loop core's level were refused by LVS as ideal
+   elements and were removed once the extraction replaced them. The
+   replica's metal1 OUT buses beside the tap strips put 1.72 pF of wiring
+   on OUT. Fix: OUT and B buses on li, further from the taps (1.04 pF).
+   Two DRC slips (psdm.1 at the gain resistor's implant, via2.4 at the
+   kick capacitor) were mended by moving the shapes.
+
 2. Benches
 ==========
 

@@ -1,0 +1,150 @@
+==========================================
+alpine-hush block benches at the crossings
+==========================================
+
+1. Crossings
+============
+
+The specification's ranges (3.0 to 3.6 V, -40 to 85 C) allow corners that
+the sign-off configuration does not run. Each block's shortest bench was run
+once at the crossings below, outside CI, with
+``signoff sim crossings/crossings.toml BENCH`` (``make crossings``). All
+figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Devices
+     - Supply
+     - Temperature
+     - Passives
+     - Logic supply
+   * - ss_hot
+     - ss
+     - 3.0 V
+     - 85 C
+     - high R and C
+     - 1.62 V
+   * - ff_cold
+     - ff
+     - 3.6 V
+     - -40 C
+     - low R and C
+     - 1.98 V
+   * - ff_hot_3v0
+     - ff
+     - 3.0 V
+     - 85 C
+     - low R and C
+     - 1.62 V
+   * - sf_cold_3v0, sf_cold_3v6
+     - sf
+     - 3.0 V, 3.6 V
+     - -40 C
+     - typical
+     - 1.62 V, 1.98 V
+   * - fs_cold_3v0, fs_cold_3v6
+     - fs
+     - 3.0 V, 3.6 V
+     - -40 C
+     - typical
+     - 1.62 V
+   * - ss_cold_passives_low
+     - ss
+     - 3.0 V
+     - -40 C
+     - low R and C
+     - 1.62 V
+   * - ff_hot_passives_high
+     - ff
+     - 3.6 V
+     - 85 C
+     - high R and C
+     - 1.98 V
+
+Note that fs is the weak-NMOS, strong-PMOS corner of the g5v0d10v5 devices,
+so fs_cold_3v6 with 1.62 V logic is the level shifter's worst case.
+
+2. Results
+==========
+
+The table below gives each block's main figures at each crossing. The level
+shifter's delays are from a 1.8 V-domain edge to its 3.3 V output, K1's
+on-resistance is the worst over 1.0 to 2.5 V, the sample-hold settles a
+0.6 V step to 0.1 % into 0.5 pF, and the OTA block runs on a fixed 1 uA
+bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Level shifter delay (ns)
+     - K1 on-resistance (Ohm)
+     - Sample-hold settle (ns)
+     - Column sink (uA)
+     - OTA gain, gm (uS), offset (mV)
+   * - ss_hot
+     - 4.29 / 3.83
+     - 661
+     - 259
+     - 10.7
+     - 9.8, 292, -10.0
+   * - ff_cold
+     - 2.24 / 2.46
+     - 273
+     - 239
+     - 9.7
+     - 11.2, 412, 10.5
+   * - ff_hot_3v0
+     - 3.37 / 3.13
+     - 476
+     - 198
+     - 14.2
+     - 6.7, 302, -39.3
+   * - sf_cold_3v0
+     - 3.24 / 3.89
+     - 588
+     - 299
+     - 8.1
+     - 12.6, 436, 2.2
+   * - sf_cold_3v6
+     - 2.29 / 2.91
+     - 312
+     - 280
+     - 8.4
+     - 12.8, 445, 1.6
+   * - fs_cold_3v0
+     - 3.78 / 3.43
+     - 616
+     - 294
+     - 8.0
+     - 7.1, 160, 42.7
+   * - fs_cold_3v6
+     - 3.45 / 3.26
+     - 312
+     - 275
+     - 8.3
+     - 7.3, 184, 40.7
+   * - ss_cold_passives_low
+     - 3.91 / 3.98
+     - 836
+     - 256
+     - 9.7
+     - 5.6, 203, 39.4
+   * - ff_hot_passives_high
+     - 2.58 / 2.48
+     - 339
+     - 247
+     - 10.6
+     - 10.2, 314, -29.7
+
+Every level shifter flips within 4.3 ns with under 1.3 nA of static current,
+K1 stays under its 1 kOhm budget, the sample-hold settles within 300 ns and
+the column sink keeps 7 uA or more. The OTA is the block that moves: its
+output mirror's input node X is two stacked gate-source drops and does not
+follow OUT's 1.55 V, so at fs and at ss with low passives X sits at 1.9 to
+2.0 V, the gain resistor carries DC current, gm falls to 160 to 203 uS and
+the input offset is about +40 mV, and at ff_hot_3v0 X falls to 1.25 V
+(-39 mV). This is listed in signoff/pending as a crossing the OTA misses,
+together with its effect on the loop (Section 3).
