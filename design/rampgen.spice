@@ -174,19 +174,16 @@ XMBOT   OUT   ONB   VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 as=0.2
 * part of the 1 us window by a third. The top leg hangs on a diode of its own for
 * the same reason, fed only during the reset and the top segment.
 * The window legs are as weak as the edge times allow, because the freeze bandwidth
-* is the slope over n U_T. The slowest edges in the loop core, from VCL to 0 V, are
-* about 5.5 us and 0.9 us, both at ss_cold. XMW6A and XMW6B in series carry half a
-* unit's current in weak inversion, which makes the 6 us legs 6.5 units.
+* is the slope over n U_T. The slowest edges at the corner crossings (ff, 85 C with
+* high passives for 6 us, sf, 3.6 V, -40 C for 1 us) set them.
 XMPC    NVP   PB    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=1    l=4   as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMPCS   NVC   ONB   NVP   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.13 ad=0.13 ps=1.5  pd=1.5
 XMDC1   NVC   NVC   NVC1  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=4   as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMDC2   NVC1  NVC1  VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=4   as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMSW    OUT   NVC   N1    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=10   l=0.5 as=2.9  ad=2.9  ps=20.58 pd=20.58
-XMW6    N1    NX    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=4   as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=6 m=6   ; 6 us window
-XMW6A   N1    NX    N1H   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=4   as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMW6B   N1H   NX    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=4   as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMW6    N1    NX    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=4   as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=7 m=7   ; 6 us window
 XMSS    N1    SLOWB N2    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMW1    N2    NX    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=4   as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=40 m=40 ; 1 us window, with XMW6
+XMW1    N2    NX    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=4   as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=46 m=46 ; 1 us window, with XMW6
 XMST1   N1    TOP   N3    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4    l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMTOP   N3    NT    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2    l=1   as=0.58 ad=0.58 ps=4.58 pd=4.58 mult=22 m=22 ; top, about 2.7 V/us at 1 us
 XMPTD   NTP   PB    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=1    l=4   as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=2 m=2

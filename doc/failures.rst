@@ -179,6 +179,13 @@ schematic at tt unless a corner is named.
    Two DRC slips (psdm.1 at the gain resistor's implant, via2.4 at the
    kick capacitor) were mended by moving the shapes.
 
+1.28 Ramp edges at two crossings
+   With the window legs set to the edge budget of the three sign-off
+   corners, the block bench read a 6 us edge of 6.02 us at ff, 85 C with
+   high passives (the PTAT window widths grow with the resistors) and a
+   1 us edge of 1.03 us at sf, 3.6 V, -40 C. Fix: 7 units for the 6 us legs
+   and 53 for the 1 us legs, for 5.61 us and 0.95 us there.
+
 2. Benches
 ==========
 
