@@ -20,14 +20,13 @@ xpcas    NCAS   IBIAS  VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=2    l=10   as
 xncas    NCAS   NCAS   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=20   as=0.29 ad=0.29 ps=2.58   pd=2.58
 
 * ---------------------------------------------------------------------------
-* enable and tail
+* tail and enable
 * ---------------------------------------------------------------------------
-* OTAEN switches the tail gate only, so the reference keeps running and the
-* OTA wakes within one loop time constant.
-xnen     NTG    EN     NBIAS VSS  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  as=0.29 ad=0.29 ps=2.58   pd=2.58
-xnoff    NTG    ENB    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  as=0.29 ad=0.29 ps=2.58   pd=2.58
-* 29 units of the reference diode
-xntail   TAIL   NTG    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=4    l=5    as=1.16 ad=1.16 ps=8.58   pd=8.58   mult=29 m=29
+* OTAEN opens a switch under the tail, whose gate stays on the reference,
+* so the OTA wakes at once. Switching the 580 um2 tail gate instead starved
+* the reference for over a microsecond. ENB is not used inside.
+xntail   TAIL   NBIAS  NTS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=4    l=5    as=1.16 ad=1.16 ps=8.58   pd=8.58   mult=29 m=29
+xnen     NTS    EN     VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=10   l=0.5  as=2.9  ad=2.9  ps=20.58  pd=20.58  mult=2 m=2
 
 * ---------------------------------------------------------------------------
 * input quad, 240 um2 each, one instance a device for mismatch

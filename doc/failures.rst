@@ -186,6 +186,16 @@ schematic at tt unless a corner is named.
    1 us edge of 1.03 us at sf, 3.6 V, -40 C. Fix: 7 units for the 6 us legs
    and 53 for the 1 us legs, for 5.61 us and 0.95 us there.
 
+1.29 OTA asleep through the hard reset
+   OTAEN first switched the tail's gate between the reference diode and
+   VSS. With the tail drawn as 29 units of the 20 um2 reference, its gate
+   holds about 1.7 pF, so each enable shared that charge with the diode's
+   node and starved the reference, and the OTA stayed weak for over a
+   microsecond. In the whole column B fell from 1.21 V to 0.06 V at the
+   start of the next row and the column line never reached VREF. Fix: the
+   tail's gate stays on the reference and OTAEN drives a 2 x 10/0.5 switch
+   under the tail.
+
 2. Benches
 ==========
 

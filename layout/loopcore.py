@@ -25,7 +25,7 @@ OTA = {
     "bias":      (2.0,  10.0, 1),     # xpbias, xpref, xpcas
     "nref":      (4.0,  5.0,  1),     # xnref, xnlsb
     "ncas":      (1.0,  20.0, 1),
-    "enable":    (1.0,  0.5,  1),     # xnen, xnoff
+    "enable":    (10.0, 0.5,  2),     # xnen, under the tail
     "tail":      (4.0,  5.0,  29),
     "input":     (10.0, 2.0,  12),    # each device of the quad
     "diode":     (10.0, 4.0,  3),     # xpdl, xpdr
@@ -390,7 +390,7 @@ def output_mirror():
 
 def tail(fingers):
     w, l, _ = OTA["tail"]
-    return device("n", (w, l), alternate("VSS", "TAIL", fingers), ["NTG"] * fingers)
+    return device("n", (w, l), alternate("NTS", "TAIL", fingers), ["NBIAS"] * fingers)
 
 
 def tgate(kind, a, b, gate):
@@ -558,7 +558,7 @@ def replica(canvas, bx, by, spine_ramp_y, ramp_x):
 SPINE = [
     "VDD", "VSS", "VREF", "COL", "VRD", "PD", "PR", "TCK", "RST", "RAMP", "SEL",
     "K1", "K1B", "K2", "K2B", "OTAEN", "OTAENB", "IBRAMP", "IBSHS", "IBSHR",
-    "OTAOUT", "IBOTA", "NBIAS", "NCAS", "NTG", "TAIL", "X", "FL", "FR", "DL", "DR",
+    "OTAOUT", "IBOTA", "NBIAS", "NCAS", "NTS", "TAIL", "X", "FL", "FR", "DL", "DR",
     "VBN", "VP", "VBC", "KICK",
 ]
 PORTS = SPINE[:20]
@@ -574,7 +574,7 @@ def draw():
     rgain_w, rgain_l, rgain_segments = OTA["rgain"]
     tail_fingers = OTA["tail"][2]
     row_c = [
-        device("n", OTA["enable"], ["NBIAS", "NTG", "VSS"], ["OTAEN", "OTAENB"]),
+        device("n", OTA["enable"], ["NTS", "VSS", "NTS"], ["OTAEN", "OTAEN"]),
         device("n", OTA["nref"], ["NBIAS", "VSS", "G"], ["NBIAS", "NBIAS"]),
         device("n", OTA["ncas"], ["VSS", "NCAS"], ["NCAS"]),
         output_mirror(),
@@ -587,11 +587,11 @@ def draw():
         tail(tail_fingers - tail_fingers // 2),
     ]
     tracks_c = ["VSS", "RAMP", "OTAOUT", "VRD", "K1", "K2", "VDD", "X", "G", "SL", "SR",
-                "NCAS", "NTG", "OTAEN", "OTAENB", "NBIAS", "TAIL"]
+                "NCAS", "NTS", "OTAEN", "NBIAS", "TAIL"]
 
     # OTA: input quad and the rest of the tail
     row_a = [input_quad(), tail(tail_fingers // 2)]
-    tracks_a = ["VSS", "TAIL", "NTG", "VREF", "COL", "FL", "FR", "DL", "DR"]
+    tracks_a = ["TAIL", "NTS", "NBIAS", "VREF", "COL", "FL", "FR", "DL", "DR"]
 
     # PMOS: column load mirrors, OTA bias, recycling mirrors, cascodes, K1 and K2
     row_b = [
