@@ -67,7 +67,7 @@ XMNX    NXD   NX    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=4   as=0.2
 * and the chain's ends float to VHI, so that closing the switches at the next reset
 * moves VCL and VLO little.
 XMOTS   NOS   IN    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMOT    NOT   NX    NOS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=4   as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=5 m=5
+XMOT    NOT   NX    NOS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=4   as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=20 m=20
 XMOA    NOA   REF   NOT   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMOB    VHI   SF    NOT   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMOLA   NOA   NOA   VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=1    l=2   as=0.29 ad=0.29 ps=2.58 pd=2.58
