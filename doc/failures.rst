@@ -196,6 +196,14 @@ schematic at tt unless a corner is named.
    tail's gate stays on the reference and OTAEN drives a 2 x 10/0.5 switch
    under the tail.
 
+1.30 Photodiode node wired out of the drawn pixel
+   PD, which stands for the pinned photodiode of the bench model, was
+   routed to the port spine like every other port and carried 30 fF of
+   wiring. The empty well shares that with FD at every transfer, so the
+   whole column on the extracted core moved FD up by 30 to 300 mV at TCK
+   whatever the light. Fix: PD is labelled on metal1 where M2 and M5 meet
+   and is not wired out (0.2 fF).
+
 2. Benches
 ==========
 

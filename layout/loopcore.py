@@ -288,6 +288,10 @@ def channel(canvas, y0, tracks, stubs, spine, reach):
     centre = {net: y0 + 0.6 + i * TRACK_PITCH for i, net in enumerate(tracks)}
     span = {net: [] for net in tracks}
     for stub in stubs:
+        if stub.net in LOCAL:
+            canvas.box("met1", stub.x - 0.085, stub.y - 0.01, stub.x + 0.085, stub.y + 0.5)
+            canvas.label("met1", stub.net, stub.x, stub.y + 0.25)
+            continue
         if stub.net not in centre:
             raise ValueError(f"no track for {stub.net}")
         yc = centre[stub.net]
@@ -563,6 +567,11 @@ SPINE = [
 ]
 PORTS = SPINE[:20]
 
+# PD stands in for the pinned photodiode, so it is labelled where M2 and M5
+# meet and not wired out: a spine and a channel track put 12 to 30 fF on it,
+# which the empty well would share with FD at every transfer.
+LOCAL = {"PD"}
+
 
 def draw():
     canvas = Canvas()
@@ -626,7 +635,7 @@ def draw():
         device("n", COLLOAD["casbias"], ["VSS", "VBC"], ["VBC"]),
         lambda c, x, y, s: resistor(c, x, y, res_w, res_l, res_segments, ("NR", "VSS"), s),
     ]
-    tracks_d = ["VSS", "VRD", "RST", "PD", "TCK", "PR", "SRC", "SEL", "COL",
+    tracks_d = ["VSS", "VRD", "RST", "TCK", "PR", "SRC", "SEL", "COL",
                 "NK", "VBC", "NO0", "NO1", "NO2", "NO3", "IBOTA", "IBRAMP", "IBSHS",
                 "IBSHR", "VBN", "NR", "VP", "VDD", "KICK"]
 
@@ -667,6 +676,8 @@ def draw():
     # spine and port labels
     y_low, y_high = -2.0, y
     for net, x in spine.items():
+        if net in LOCAL:
+            continue
         canvas.box("met3", x - SPINE_W / 2, y_low, x + SPINE_W / 2, y_high)
         if net in PORTS:
             canvas.label("met3", net, x, y_low + 0.3)
