@@ -7,11 +7,14 @@ PYTHON   ?= python3
 SIGNOFF  ?= signoff
 BUILD    := build
 CONFIG   := signoff/alpine_hush.toml
+VENV     := $(BUILD)/venv
+PACKAGES := numpy scipy pytest matplotlib
+SIMFLAGS ?=
 
 SEQUENCER_SOURCES := rtl/sequencer_cosim.sv rtl/sequencer.sv
 COLUMN_SOURCES    := benches/column_rows.sv rtl/sequencer.sv
 
-.PHONY: all rtl test signoff pending ci column-tt model-table clean
+.PHONY: all rtl test signoff pending ci column-tt model-table layout extracted crossings clean
 
 all: rtl
 
@@ -30,25 +33,66 @@ $(BUILD):
 	mkdir -p $@
 
 # ----------------------------------------------------------------------------
+# loop core layout and its extraction with equal fingers merged
+# ----------------------------------------------------------------------------
+PYTHON_EXE ?= python3
+LOOPCORE   := signoff/loopcore.toml
+
+layout:
+	$(PYTHON_EXE) layout/loopcore.py --out $(BUILD)/layout/loopcore.gds
+
+extracted: layout
+	$(SIGNOFF) extract -D merged= $(LOOPCORE) loopcore
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/loopcore.spice $(BUILD)/extracted/loopcore_merged.spice
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+# Built only when one of the packages cannot be imported, so that a fresh
+# machine with an empty HOME needs nothing installed by hand.
+venv: | $(BUILD)
+	@$(VENV)/bin/python -c "import numpy, scipy, pytest, matplotlib" 2>/dev/null || \
+	  ( $(PYTHON) -m venv $(VENV) && \
+	    $(VENV)/bin/python -m pip install --quiet --disable-pip-version-check $(PACKAGES) )
+
+# ----------------------------------------------------------------------------
 # tests and sign-off
 # ----------------------------------------------------------------------------
-test:
-	$(PYTHON) -m pytest -q tests
+test: venv
+	$(VENV)/bin/python -m pytest -q tests
 
-signoff: rtl
-	$(SIGNOFF) run $(CONFIG)
+# Both configurations simulate the loop core's extraction, so it is built
+# from the layout first.
+SIGNOFF_RUN := PATH=$(abspath $(VENV))/bin:$$PATH $(SIGNOFF) run
+
+signoff: rtl venv extracted
+	$(SIGNOFF_RUN) $(LOOPCORE)
+	$(SIGNOFF_RUN) $(CONFIG)
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-ci: rtl test pending
-	$(SIGNOFF) run $(CONFIG)
+ci: rtl test extracted pending
+	$(SIGNOFF_RUN) $(LOOPCORE)
+	$(SIGNOFF_RUN) $(CONFIG)
 	@$(MAKE) --no-print-directory pending
 
-# whole column at typical, both speeds and both steps
-column-tt: rtl
-	$(SIGNOFF) sim $(CONFIG) column --corner tt
+# block benches at the corner crossings, outside CI
+CROSSINGS := levelshift_block tgate_block samplehold_block colload_block pixel_block \
+             rampgen_block ota_block stability
+
+crossings: rtl venv
+	for bench in $(CROSSINGS); do \
+	  PATH=$(abspath $(VENV))/bin:$$PATH $(SIGNOFF) sim crossings/crossings.toml $$bench \
+	    --out $(BUILD)/crossings/$$bench || exit 1; \
+	done
+
+# whole column at typical, both speeds and both steps, on the loop core's
+# extraction, which is made first where it is missing
+column-tt: rtl venv
+	@test -f $(BUILD)/extracted/loopcore_merged.spice || $(MAKE) --no-print-directory extracted
+	PATH=$(abspath $(VENV))/bin:$$PATH $(SIGNOFF) sim $(CONFIG) column --corner tt $(SIMFLAGS)
 
 model-table:
 	$(PYTHON) model/loop.py --table

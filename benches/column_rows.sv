@@ -4,7 +4,9 @@
 
 `timescale 1ns / 1ps
 
-// The bench's row decoder selects row 0 or row 1 and advances on row_done.
+// The bench's row decoder selects row 0 or row 1 and advances at the end of
+// every row, so the priming row after reset resets row 0 and the one at frame
+// start resets row 1.
 // hold stops the clock, so the measured signal phase can be stretched.
 module column_rows (
     input  logic [6:0]  controls,
@@ -41,10 +43,16 @@ module column_rows (
         .busy        (busy)
     );
 
-    // row pointer
+    // row pointer, advanced at the end of every row, priming rows included
+    logic busy_q;
     always_ff @(posedge clock or negedge reset_n)
-        if (!reset_n)      row <= 1'b0;
-        else if (row_done) row <= ~row;
+        if (!reset_n) begin
+            row    <= 1'b0;
+            busy_q <= 1'b0;
+        end else begin
+            busy_q <= busy;
+            if (busy_q && !busy) row <= ~row;
+        end
 
     assign outputs = {pr, tck, sel & ~row, sel & row, rstc, rstoff,
                       k1, k2, shs, shr, slow, otaen, row_done, row};

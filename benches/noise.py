@@ -8,9 +8,10 @@
    level is C_FD dFD/dt - C_ov dRST/dt. That current vanishes as M1 turns
    off, where a fixed overlap current times the slope would not.
 2. RST is stepped as a DC source. At each step that current is drawn from
-   FD, .noise gives FD's density with every device's part, a 1 A AC current
-   into FD gives its transimpedance, and a 1 A AC current across M1 gives
-   the transfer of M1's own noise current to FD.
+   FD, .noise gives FD's density with every device's part, referred to a
+   current source across M1, so that it also gives the transfer of M1's own
+   noise current to FD, and a 1 A AC current into FD gives its
+   transimpedance.
 3. M1's part is taken as the larger of the kit's density and 4kT g_ds, g_ds
    from the operating point, because the kit's channel noise reads low near
    VDS = 0 in subthreshold. The kit-only estimate is printed beside it.
@@ -28,6 +29,7 @@ here is an estimate, from the netlist that signoff hands over.
 
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -39,16 +41,16 @@ import tracking  # noqa: E402
 K_BOLTZMANN = 1.380649e-23
 # SLOW, longest edge in us, transient length
 EDGES = {"6us": (1, 6.0, 10.6e-6), "1us": (0, 1.0, 2.6e-6)}
+RAMP_START_S = 1e-6
 STEP_V = 0.01
 STOP_V = 1.0
 BATCH = 12
 FROZEN_TAU = 50.0
 FROZEN_SHARE = 0.05
 M1_SIGMA_V = 0.0179
-FD = "xfix.xcore.xpixel.fd"
+CORE_PATH = "xfix.xcore"
 VRD = "vrd"
-M1 = "xfix.xcore.xpixel.xm1"
-M1_GDS = "@m.xfix.xcore.xpixel.xm1.msky130_fd_pr__nfet_g5v0d10v5[gds]"
+M1_MODEL = "sky130_fd_pr__nfet_g5v0d10v5"
 
 # figure suffix and M1's threshold shift in sigma
 SHIFTS = (("", 0), ("_m1_minus2sigma", -2), ("_m1_plus2sigma", 2))
@@ -79,7 +81,7 @@ xbias    vdd ibramp                                                        fixtu
 
 TRANSIENT = """noise: ramp transient of the loop core
 {core}
-VRSTC    rstcs   0  PWL(0 {vdd_logic} 1u {vdd_logic} 1.001u 0)
+VRSTC    rstcs   0  PWL(0 {vdd_logic} {start} {vdd_logic} {start_edge} 0)
 VSLOW    slows   0  {slow}
 VOFF     offs    0  0
 xgen     vdd vddl 0 ramp ibramp b rstcs slows offs                         fixture_ramp
@@ -131,18 +133,12 @@ alter ifd dc = {current:.6e}
 op
 let gds = {gds}
 echo "{index} {level:.4f} {current:.6e} $&gds" >> steps.txt
-noise v({fd}) ifd dec 10 1 10g 1
+noise v({fd}) im1 dec 10 1 10g 1
 setplot noise1
 wrdata noise_{index} all
 setplot const
 ac dec 10 1 10g
 wrdata z_{index} v({fd})
-alter ifd ac = 0
-alter im1 ac = 1
-ac dec 10 1 10g
-wrdata h_{index} v({fd})
-alter im1 ac = 0
-alter ifd ac = 1
 destroy all
 """
 
@@ -182,6 +178,31 @@ destroy all
 
 class NoiseBenchError(Exception):
     pass
+
+
+def locate_reset(netlist):
+    """FD's net and M1's instance inside the loop core, as (net, instance).
+
+    The schematic level places the pixel as xpixel. An extraction is flat,
+    so M1 is found as the device with its gate on RST between VRD and FD.
+    """
+    if not os.path.isfile(netlist):
+        raise NoiseBenchError(f"{netlist}: no such file")
+    with open(netlist) as handle:
+        text = handle.read().lower()
+    block = re.search(r"^\.subckt\s+loopcore\b(.*?)^\.ends", text, re.S | re.M)
+    if block is None or re.search(r"^xpixel\s", block.group(1), re.M):
+        return "xpixel.fd", "xpixel.xm1"
+    found = []
+    for line in block.group(1).splitlines():
+        words = line.split()
+        if (len(words) >= 6 and words[0].startswith("x") and words[2] == "rst"
+                and words[4] == "vss" and words[5] == M1_MODEL and VRD in (words[1], words[3])):
+            found.append((words[3] if words[1] == VRD else words[1], words[0]))
+    if len(found) != 1:
+        raise NoiseBenchError(f"{netlist}: {len(found)} devices between VRD and FD with "
+                              "their gate on RST, where the reset transistor is one")
+    return found[0]
 
 
 def ngspice(folder, name, text):
@@ -277,40 +298,48 @@ def m1_current(current, coupled):
     return current
 
 
-def edge_time(time, ramp, vdd):
-    """Time from RST = 0.99 VDD to RST = 0.01 VDD on the falling edge."""
-    start = np.flatnonzero(ramp < 0.99 * vdd)
-    end = np.flatnonzero(ramp < 0.01 * vdd)
+def edge_time(time, ramp, vdd, t_start):
+    """Time from the first 1 % of VDD of the fall after t_start to RST = 0.01 VDD.
+
+    The edge starts from RST's high level during the hard reset, which is
+    VDD or the level the ramp generator clamps it to.
+    """
+    if not time[0] <= t_start < time[-1]:
+        raise NoiseBenchError("the transient does not reach the start of the edge")
+    top = float(np.interp(t_start, time, ramp))
+    after = time >= t_start
+    start = np.flatnonzero(after & (ramp < top - 0.01 * vdd))
+    end = np.flatnonzero(after & (ramp < 0.01 * vdd))
     if len(start) == 0 or len(end) == 0:
         raise NoiseBenchError("the edge did not reach 0.01 VDD inside the transient")
-    return time[end[0]] - time[start[0]]
+    return time[end[0]] - time[start[0]], top
 
 
 # ---------------------------------------------------------------------------
 # one edge
 # ---------------------------------------------------------------------------
-def estimate_edge(work, env, c_fd, c_ov, slow, limit_us, stop, shift):
+def estimate_edge(work, env, c_fd, c_ov, slow, stop, shift):
     """Frozen variances (M1 floored, kit only) and figures of one edge."""
     os.makedirs(work, exist_ok=True)
     core = CORE.format(shift=shift, **env)
     vdd = env["vdd"]
 
     # ramp transient
-    ngspice(work, "transient.sp", TRANSIENT.format(core=core, vdd_logic=env["vdd_logic"],
-                                                   slow=slow * env["vdd_logic"], stop=stop, fd=FD))
+    ngspice(work, "transient.sp", TRANSIENT.format(
+        core=core, vdd_logic=env["vdd_logic"], slow=slow * env["vdd_logic"], stop=stop,
+        fd=env["fd"], start=RAMP_START_S, start_edge=RAMP_START_S + 1e-9))
     data = np.loadtxt(os.path.join(work, "ramp.dat"), ndmin=2)
     if data.shape[1] != 4 or data.shape[0] < 100:
         raise NoiseBenchError(f"{work}/ramp.dat holds {data.shape}, not a transient")
     time, ramp, fd = data[:, 0], data[:, 1], data[:, 3]
-    figures = {"edge_us": edge_time(time, ramp, vdd) * 1e6}
-    if figures["edge_us"] > limit_us:
-        raise NoiseBenchError(f"edge is {figures['edge_us']:.3f} us, longer than {limit_us} us")
+    edge, top = edge_time(time, ramp, vdd, RAMP_START_S)
+    figures = {"edge_us": edge * 1e6, "top_v": top}
 
-    # M1's current along the falling edge
-    falling = time >= 1e-6
+    # M1's current along the falling edge, from the top of the edge down
+    falling = time >= RAMP_START_S
     t, v, f = time[falling], ramp[falling], fd[falling]
     current = c_fd * np.gradient(f, t) - c_ov * np.gradient(v, t)
-    levels = np.arange(vdd, STOP_V - 1e-9, -STEP_V)
+    levels = np.arange(top - 1e-3, STOP_V - 1e-9, -STEP_V)
     order = np.argsort(v)
     coupled = -c_ov * np.gradient(v, t)
     current_at = m1_current(np.interp(levels, v[order], current[order]),
@@ -321,14 +350,14 @@ def estimate_edge(work, env, c_fd, c_ov, slow, limit_us, stop, shift):
     edge_end = t[np.flatnonzero(v < 0.01 * vdd)[0]]
 
     # quasi-static steps in batches, up to the first frozen step
-    stepped = STEPPED.format(vdd=vdd, fd=FD, vrd=VRD)
+    stepped = STEPPED.format(vdd=vdd, fd=env["fd"], vrd=VRD)
     if os.path.exists(os.path.join(work, "steps.txt")):
         os.remove(os.path.join(work, "steps.txt"))
     tau, cut = [], None
     for first in range(0, len(levels), BATCH):
         batch = range(first, min(first + BATCH, len(levels)))
-        steps = "".join(STEP.format(level=levels[k], current=current_at[k], index=k, fd=FD,
-                                    gds=M1_GDS) for k in batch)
+        steps = "".join(STEP.format(level=levels[k], current=current_at[k], index=k,
+                                    fd=env["fd"], gds=env["gds"]) for k in batch)
         ngspice(work, f"steps_{first}.sp", STEPS.format(core=core, stepped=stepped, steps=steps))
         for k in batch:
             freq, z = tracking.read_ac_table(os.path.join(work, f"z_{k}"))
@@ -350,13 +379,11 @@ def estimate_edge(work, env, c_fd, c_ov, slow, limit_us, stop, shift):
     s2_floor, s2_kit, lifted = [], [], []
     for k in range(cut + 1):
         freq, total, parts = tracking.read_noise_table(os.path.join(work, f"noise_{k}"))
-        if M1 not in parts:
-            raise NoiseBenchError(f"noise_{k} has no contribution of {M1}")
-        h_freq, h = tracking.read_ac_table(os.path.join(work, f"h_{k}"))
-        if len(h_freq) != len(freq) or not np.allclose(h_freq, freq, rtol=1e-6):
-            raise NoiseBenchError(f"h_{k} and noise_{k} are not on one frequency grid")
-        floor = tracking.thermal_floor(h, steps[k][3], env["temp_k"])
-        floored = tracking.floor_contribution(total, parts[M1], floor)
+        if env["m1"] not in parts:
+            raise NoiseBenchError(f"noise_{k} has no contribution of {env['m1']}")
+        _, gain = tracking.read_noise_gain(os.path.join(work, f"noise_{k}"))
+        floor = tracking.thermal_floor(gain, steps[k][3], env["temp_k"])
+        floored = tracking.floor_contribution(total, parts[env["m1"]], floor)
         s2_floor.append(tracking.variance(freq, floored))
         s2_kit.append(tracking.variance(freq, total))
         lifted.append(s2_floor[-1] / s2_kit[-1])
@@ -373,11 +400,15 @@ def main():
                root=os.getcwd(), vdd=float(os.environ["SIGNOFF_VDD"]),
                vdd_logic=float(os.environ["SIGNOFF_VDD_LOGIC"]),
                temp_k=float(os.environ["SIGNOFF_TEMP"]) + 273.15)
+    fd, m1 = locate_reset(env["netlist"])
+    env.update(fd=f"{CORE_PATH}.{fd}", m1=f"{CORE_PATH}.{m1}",
+               gds=f"@m.{CORE_PATH}.{m1}.m{M1_MODEL}[gds]")
 
     # C_FD and the overlap coupling, M1 off
     core = CORE.format(shift=0.0, **env)
-    stepped = STEPPED.format(vdd=env["vdd"], fd=FD, vrd=VRD)
-    ngspice(folder, "capacitance.sp", CAPACITANCE.format(core=core, stepped=stepped, fd=FD))
+    stepped = STEPPED.format(vdd=env["vdd"], fd=env["fd"], vrd=VRD)
+    ngspice(folder, "capacitance.sp", CAPACITANCE.format(core=core, stepped=stepped,
+                                                         fd=env["fd"]))
     c_fd, ratio = read_values(os.path.join(folder, "cap.txt"), ("cfd", "ratio"))
     if not 0 <= ratio < 0.5:
         raise NoiseBenchError(f"implausible RST coupling ratio {ratio:.3e}")
@@ -407,14 +438,19 @@ def main():
         for edge, (slow, limit_us, stop) in EDGES.items():
             work = os.path.join(folder, label, edge)
             try:
-                frozen, frozen_kit, figures = estimate_edge(work, env, c_fd, c_ov, slow,
-                                                            limit_us, stop, shift)
+                frozen, frozen_kit, figures = estimate_edge(work, env, c_fd, c_ov, slow, stop,
+                                                            shift)
             except NoiseBenchError as err:
                 failed_edges.append(f"{edge}{name}: {err}")
                 continue
             if not sigmas:
                 print(f"edge_{edge}_us = {figures['edge_us']:.3f}")
+                print(f"ramp_top_{edge}_v = {figures['top_v']:.3f}")
                 print(f"coupling_{edge}_pa = {figures['coupling_pa']:.2f}")
+            # An edge longer than its limit is estimated and printed, and fails the bench.
+            if figures["edge_us"] > limit_us:
+                failed_edges.append(f"{edge}{name}: edge is {figures['edge_us']:.3f} us, "
+                                    f"longer than {limit_us} us")
             print(f"reduction_{edge}{name}_db = {tracking.reduction_db(ktc, frozen):.3f}")
             print(f"reduction_{edge}{name}_kit_db = {tracking.reduction_db(ktc, frozen_kit):.3f}")
             print(f"frozen_rst_{edge}{name}_v = {figures['frozen_rst_v']:.3f}")

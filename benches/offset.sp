@@ -33,7 +33,6 @@ offset: reset level of the column against VREF after the second of two rows
 .param edge    = 1n
 .csparam t_read = {t_read}
 .csparam t_stop = {t_read + 20n}
-.csparam speed  = {speed}
 
 * ---------------------------------------------------------------------------
 * supplies and reference
@@ -70,13 +69,7 @@ xgen     vdd vddl 0 ramp ibramp b rstcs slows offs                         fixtu
 .control
 set num_threads=1
 save v(col) v(vref) v(b)
-* The 1 us run takes a 20 ns maximum step, which moves the offset by less
-* than 0.01 mV and cuts its time by two thirds.
-if speed > 0.5
-  tran 2n $&t_stop
-else
-  tran 2n $&t_stop 0 20n
-end
+tran 2n $&t_stop
 meas tran col_read find v(col) at=$&t_read
 meas tran ref_read find v(vref) at=$&t_read
 meas tran b_read find v(b) at=$&t_read

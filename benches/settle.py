@@ -36,7 +36,8 @@ def read_columns(path):
     except ValueError as err:
         raise ColumnDataError(f"{path}: not a numeric table ({err})") from err
     if raw.shape[0] < 100 or raw.shape[1] != 2 * len(NAMES):
-        raise ColumnDataError(f"{path}: expected {2 * len(NAMES)} columns of data, got {raw.shape}")
+        raise ColumnDataError(f"{path}: expected {2 * len(NAMES)} columns of data, "
+                              f"got {raw.shape}")
     if not np.all(np.isfinite(raw)):
         raise ColumnDataError(f"{path}: holds a nan or infinite value")
     time = raw[:, 0]

@@ -66,7 +66,6 @@ let index = 0
 let below = 0
 while level > {floor}
   alter vramp dc = level
-  op
   ac dec {ppd} {fstart} {fstop}
   let gain = v(col) / v(vref)
   wrdata ac_$&index gain

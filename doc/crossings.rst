@@ -148,3 +148,8 @@ follow OUT's 1.55 V, so at fs and at ss with low passives X sits at 1.9 to
 the input offset is about +40 mV, and at ff_hot_3v0 X falls to 1.25 V
 (-39 mV). This is listed in signoff/pending as a crossing the OTA misses,
 together with its effect on the loop (Section 3).
+
+The ramp generator's crossings were run on its windowed second cut, which
+is not in the column (doc/failures.rst 1.31); the first cut that replaced
+it was not run at the crossings. The loop's phase margin at fs_cold_3v0 and
+ss_cold_passives_low (stability bench) is 95.1 and 89.1 degrees.

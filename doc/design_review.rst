@@ -268,18 +268,21 @@ netlists and results.
        19.3 mV sigma between M1 and its sensing fingers; at 6 us and ff_hot
        the freeze lands 1.1 sigma before the fast bottom.
      - Misses the 6 us row for about one pixel in seven at ff_hot
-     - Each speed's window is centred on its own freeze point and made
-       about 0.35 to 0.4 V wide.
+     - Each speed's window centred on its own freeze point by M1-sized
+       sensing fingers. Built and measured (doc/failures.rst 1.19 to 1.28)
+       but withdrawn from the column (1.31), so the fix is open.
      - noise and stability benches print their figures with M1 shifted by
-       -2 and +2 sigma against the sensing fingers, at every corner.
+       -2 and +2 sigma against RAMP, at every corner.
    * - T2
      - The 1 us edge budget does not close from VDD: the top takes 0.21 to
        0.35 us and the replica keeps releasing charge into the window.
      - Misses the 1 us edge time or window slope
-     - RST's high level is clamped to about B + 1.6 V during the reset; the
-       edge is budgeted segment by segment.
-     - rampgen_block prints each segment's time and slope at every corner;
-       the noise bench fails on an edge longer than 6 us or 1 us.
+     - A clamp above B was built, but at about B + 0.9 V it left M1 barely
+       on in the hard reset and locked the column up at power-up
+       (doc/failures.rst 1.31). Open: the first cut's edge from VDD is in
+       the column.
+     - rampgen_block prints the edge times at every corner; the noise bench
+       fails on an edge longer than 6 us or 1 us.
    * - T3
      - OTAEN rising while SHS tracks kicks the column line by 10 to 20 mV.
      - Misses settle at ss_cold

@@ -204,6 +204,22 @@ schematic at tt unless a corner is named.
    whatever the light. Fix: PD is labelled on metal1 where M2 and M5 meet
    and is not wired out (0.2 fF).
 
+1.31 Windowed ramp generator withdrawn from the column
+   The ramp generator's second cut (clamp and window placed from B by
+   M1-sized sensing fingers, sections 1.19 to 1.26 and 1.28) worked on its
+   block bench and in loop-core transients that started with B at its
+   level, and gave 6.76 dB (6 us) and 5.32 dB (1 us) at tt on the noise
+   bench (estimates). In the whole column it locks up. Its high level
+   during the hard reset is only about B + 0.9 V at tt, so M1 is barely on
+   while the loop must move FD, and it follows B, so while B is still low
+   after power-up the clamp is low and the loop cannot raise B through the
+   replica. At ss_cold RST reached 0.85 V, FD reset at 0.67 V and the
+   column line stayed at 0.71 V. Its window reference also slewed at about
+   0.5 V/us from a 250 nA tail. Fix for now: the first cut, which drives
+   RST to VDD in the hard reset, is back in the column, loaded with the
+   6000-finger replica. The second cut stays in the history; a high level
+   set from VDD, not from B, is its next step.
+
 2. Benches
 ==========
 

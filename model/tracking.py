@@ -38,7 +38,9 @@ in Ohm.
 
 One device's part of a density can be raised to the thermal noise of its
 conductance, 4kT g |H|^2, before the density is integrated, H being the AC
-voltage at FD per ampere injected across the device.  The kit's reset
+voltage at FD per ampere injected across the device.  |H|^2 comes from a
+noise table whose input source is a current source across that device, as
+onoise_spectrum / inoise_spectrum.  The kit's reset
 transistor needs this near VDS = 0 in subthreshold, where its model gives
 less than its conductance's thermal noise.
 """
@@ -52,9 +54,10 @@ import numpy as np
 
 K_BOLTZMANN = 1.380649e-23
 TOTAL_NAME = "onoise_spectrum"
+INPUT_NAME = "inoise_spectrum"
 CONTRIBUTION_PREFIX = "onoise"
 SUM_TOLERANCE = 0.01
-NEGLIGIBLE_SHARE = 1e-4
+NEGLIGIBLE_SHARE = 1e-3
 FIT_TOLERANCE = 0.02
 
 
@@ -103,14 +106,13 @@ def _read_columns(path):
         if len(tokens) != len(names):
             raise NoiseInputError(f"{path}: ragged row, line {number} has {len(tokens)} "
                                   f"columns where the header names {len(names)}")
-        row = []
-        for column, token in enumerate(tokens):
-            try:
-                row.append(float(token))
-            except ValueError:
-                raise NoiseInputError(f"{path}: line {number}, column {column + 1} "
-                                      f"({names[column]}) holds '{token}', not a number") from None
-        rows.append(row)
+        try:
+            rows.append(np.array(tokens, dtype=float))
+        except ValueError:
+            column = next(k for k, token in enumerate(tokens) if not _is_number(token))
+            raise NoiseInputError(f"{path}: line {number}, column {column + 1} "
+                                  f"({names[column]}) holds '{tokens[column]}', "
+                                  "not a number") from None
     data = np.array(rows)
 
     scale = names[0]
@@ -166,12 +168,13 @@ def _device_label(name: str) -> str:
 
 def _split_contributions(names):
     """Map each device total to the names of its parts."""
+    known = set(names)
     devices = {}
     owners = {}
     for name in names:
-        prefixes = [other for other in names
-                    if other != name and name.startswith(other) and name[len(other)] in "._"]
-        owners[name] = min(prefixes, key=len) if prefixes else None
+        # the shortest other name that this one extends by "." or "_"
+        owners[name] = next((name[:i] for i, char in enumerate(name)
+                             if char in "._" and name[:i] in known), None)
         if owners[name] is None:
             devices[name] = []
     for name, owner in owners.items():
@@ -190,7 +193,7 @@ def read_noise_table(path):
 
     Every contribution and every part of one is checked first: a negative or
     nan value raises ContributionError naming the device and the frequency,
-    unless its negative part adds up to no more than 1e-4 of the total
+    unless its negative part adds up to no more than 1e-3 of the total
     variance, in which case it is read as zero.
     The device totals must then add up to onoise_spectrum within 1 % at every
     frequency (mismatches below 1e-12 of the largest total are ignored), or
@@ -258,6 +261,26 @@ def read_noise_table(path):
     return freq, total, contributions
 
 
+def read_noise_gain(path):
+    """Read a .noise table; return (freq, |H|^2) from its input source to the output.
+
+    ngspice refers the output noise to the input source given to .noise, so
+    onoise_spectrum / inoise_spectrum is the squared transfer from that
+    source (V^2/A^2 for a current source).
+    """
+    freq, vectors = _read_columns(path)
+    for name in (TOTAL_NAME, INPUT_NAME):
+        if name not in vectors:
+            raise NoiseInputError(f"{path}: no {name} column")
+        if len(vectors[name]) != 1:
+            raise NoiseInputError(f"{path}: vector {name} is complex")
+    output, referred = vectors[TOTAL_NAME][0], vectors[INPUT_NAME][0]
+    if not (np.all(np.isfinite(output)) and np.all(np.isfinite(referred))
+            and np.all(output >= 0) and np.all(referred > 0)):
+        raise NoiseInputError(f"{path}: {TOTAL_NAME} or {INPUT_NAME} is not a positive density")
+    return freq, output / referred
+
+
 def read_ac_table(path, vector=None):
     """Read an AC table; return (freq, complex z) of `vector`, or of its only vector."""
     freq, vectors = _read_columns(path)
@@ -304,20 +327,21 @@ def variance(freq, psd) -> float:
     return float(np.sum(0.5 * (integrand[1:] + integrand[:-1]) * np.diff(np.log(freq))))
 
 
-def thermal_floor(transfer, conductance, temp_k):
+def thermal_floor(gain, conductance, temp_k):
     """Density at FD of a conductance's thermal noise, 4kT g |H|^2.
 
-    transfer is the AC voltage at FD per ampere injected across the device
-    (V/A), conductance its g_ds in siemens.
+    gain is |H|^2, H being the AC voltage at FD per ampere injected across
+    the device (V/A), and conductance its g_ds in siemens.
     """
-    transfer = np.asarray(transfer)
-    if transfer.ndim != 1 or len(transfer) < 2 or not np.all(np.isfinite(transfer)):
-        raise NoiseInputError("thermal floor needs a finite transfer on a frequency grid")
+    gain = np.asarray(gain)
+    if (gain.ndim != 1 or len(gain) < 2 or not np.all(np.isfinite(gain))
+            or np.any(gain < 0)):
+        raise NoiseInputError("thermal floor needs a finite |H|^2 on a frequency grid")
     if not (math.isfinite(conductance) and conductance >= 0):
         raise NoiseInputError(f"thermal floor got a conductance of {conductance} S")
     if not (math.isfinite(temp_k) and temp_k > 0):
         raise NoiseInputError(f"thermal floor got a temperature of {temp_k} K")
-    return 4 * K_BOLTZMANN * temp_k * conductance * np.abs(transfer) ** 2
+    return 4 * K_BOLTZMANN * temp_k * conductance * gain
 
 
 def floor_contribution(total, part, floor):

@@ -488,9 +488,10 @@ def test_nan_contribution_names_device():
         tracking.read_noise_table(CASES / "noise_nan_contribution.txt")
 
 
-@pytest.mark.parametrize("share, fails", [(1e-9, False), (1e-5, False), (1e-3, True), (0.04, True)])
+@pytest.mark.parametrize("share, fails", [(1e-9, False), (2.4e-4, False), (5e-3, True),
+                                          (0.04, True)])
 def test_negligible_negative_contribution(tmp_path, share, fails):
-    # a shifter's switch far from FD comes out a rounding error below zero
+    # a level shifter's fully-on pull-down comes out slightly below zero
     freq = np.logspace(0, 10, 101)
     psd, _ = rc_node(1e6, C_FD, freq)
     vectors = {"onoise_r1": psd, "onoise.m.xfix.xlk1.xmn1.msky130_fd_pr__nfet_g5v0d10v5":
