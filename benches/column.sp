@@ -1,4 +1,4 @@
-column: whole column with the sequencer, two pixels over two frames
+column: whole column with the sequencer, two pixels in one frame
 * ---------------------------------------------------------------------------
 * column.sp  whole-column settling and power through d_cosim
 * ---------------------------------------------------------------------------
@@ -14,39 +14,34 @@ column: whole column with the sequencer, two pixels over two frames
 * ---------------------------------------------------------------------------
 * timing
 * ---------------------------------------------------------------------------
-* The sequencer primes B for 4.3 us after RESET_N. The first frame runs at
-* the 1 us speed with no light, because it only has to leave both FDs at a
-* reset level and B at its held level. The second frame runs at {speed},
-* and its own priming row sets B again at that speed.
-.param row_fast  = 4.78u
-.param row_t     = {speed > 0.5 ? 10.58u : 4.78u}
-.param prime_fast = 4.28u
-.param prime_t   = {speed > 0.5 ? 10.08u : 4.28u}
-.param fs1       = 4515n
-.param ee1       = {fs1 + prime_fast + 620n}
-.param ra1       = {ee1 + 1.2u}
-.param rb1       = {ra1 + row_fast - 80n}
-.param fs2       = {rb1 + row_fast + 200n}
-.param ee2       = {fs2 + prime_t + 900n}
-.param ra2       = {ee2 + 1.2u}
-.param rb2       = {ra2 + row_t - 80n}
-.param hold1     = {rb2 + 700n}
-.param hold2     = {hold1 + 2u}
-.param tend      = {rb2 + row_t + 2.4u}
-.param vl        = {vdd_logic}
+* One frame at {speed}. The priming row after RESET_N resets the dark
+* pixel's FD and primes B, the one at frame start resets the measured
+* pixel's FD, and the dark row read first leaves the column line at its
+* reset level, from which the measured signal falls.
+.param row_t      = {speed > 0.5 ? 10.58u : 4.78u}
+.param prime_t    = {speed > 0.5 ? 10.08u : 4.28u}
+.param fs1        = 4515n
+.param ee1        = {fs1 + prime_t + 900n}
+.param ra1        = {ee1 + 1.2u}
+.param rb1        = {ra1 + row_t - 80n}
+.param hold1      = {rb1 + 700n}
+.param hold2      = {hold1 + 2u}
+.param tend       = {rb1 + row_t + 2.4u}
+.param vl         = {vdd_logic}
 
 * ---------------------------------------------------------------------------
 * photocharge
 * ---------------------------------------------------------------------------
-* Charge that moves FD by {step_mv} at each corner, found on the pixel and
-* photodiode model with FD starting from its reset level. The corner is told
-* by its supply (3.0 V ss_cold, 3.3 V tt, 3.6 V ff_hot).
-.param q_cold    = {step_mv > 300 ? 3.56f : 0.622f}
-.param q_typ     = {step_mv > 300 ? 3.367f : 0.50f}
-.param q_hot     = {step_mv > 300 ? 3.15f : 0.50f}
-.param qphoto    = {vdd < 3.15 ? q_cold : (vdd < 3.45 ? q_typ : q_hot)}
-.param t_light   = 200n
-.param iphoto    = {qphoto / t_light}
+* Charge that moves FD by {step_mv} at each corner, found on this bench with
+* the extracted loop core at the 1 us speed, from the FD steps of two charges
+* (a line through 1 and 3.5 fC). The corner is told by its supply (3.0 V
+* ss_cold, 3.3 V tt, 3.6 V ff_hot).
+.param q_cold     = {step_mv > 300 ? 4.615f : 1.093f}
+.param q_typ      = {step_mv > 300 ? 4.829f : 1.473f}
+.param q_hot      = {step_mv > 300 ? 4.655f : 1.613f}
+.param qphoto     = {vdd < 3.15 ? q_cold : (vdd < 3.45 ? q_typ : q_hot)}
+.param t_light    = 200n
+.param iphoto     = {qphoto / t_light}
 
 * ---------------------------------------------------------------------------
 * supplies and reference
@@ -68,24 +63,27 @@ RREF     vref_s   vref     100
 * ---------------------------------------------------------------------------
 * logic inputs and sequencer
 * ---------------------------------------------------------------------------
-VCLK     clk_a    0  PULSE(0 {vl} 5n 1n 1n 9n 20n)
 VRESETN  rstn_a   0  PWL(0 0 95n 0 96n {vl})
-VFRAME   frame_a  0  PWL(0 0 {fs1} 0 {fs1+1n} {vl} {fs1+20n} {vl} {fs1+21n} 0
-+                        {fs2} 0 {fs2+1n} {vl} {fs2+20n} {vl} {fs2+21n} 0)
-VEXPOSE  expose_a 0  PWL(0 0 {ee1} 0 {ee1+1n} {vl} {ee1+20n} {vl} {ee1+21n} 0
-+                        {ee2} 0 {ee2+1n} {vl} {ee2+20n} {vl} {ee2+21n} 0)
+VFRAME   frame_a  0  PWL(0 0 {fs1} 0 {fs1+1n} {vl} {fs1+20n} {vl} {fs1+21n} 0)
+VEXPOSE  expose_a 0  PWL(0 0 {ee1} 0 {ee1+1n} {vl} {ee1+20n} {vl} {ee1+21n} 0)
 VROW     row_a    0  PWL(0 0 {ra1} 0 {ra1+1n} {vl} {ra1+20n} {vl} {ra1+21n} 0
-+                        {rb1} 0 {rb1+1n} {vl} {rb1+250n} {vl} {rb1+251n} 0
-+                        {ra2} 0 {ra2+1n} {vl} {ra2+20n} {vl} {ra2+21n} 0
-+                        {rb2} 0 {rb2+1n} {vl} {rb2+250n} {vl} {rb2+251n} 0)
-VSPEED   speed_a  0  PWL(0 0 {fs2-200n} 0 {fs2-199n} {speed * vl})
++                        {rb1} 0 {rb1+1n} {vl} {rb1+250n} {vl} {rb1+251n} 0)
+VSPEED   speed_a  0  {speed * vl}
 VHOLD    hold_a   0  PWL(0 0 {hold1} 0 {hold1+1n} {vl} {hold2} {vl} {hold2+1n} 0)
+
+* The 50 MHz clock reaches only the sequencer's logic, so it is made in the
+* digital domain, rising at 6 ns. An analog clock would put four breakpoints
+* into every 20 ns of the transient for no node of the column.
+VCLKCTL  clk_ctl  0  0.5
+ACLK     clk_ctl  dig_clk  clock
+.model clock d_osc(cntl_array=[0 1] freq_array=[50e6 50e6] duty_cycle=0.5 init_phase=90
++                  rise_delay=1n fall_delay=1n)
 
 * Every digital net has a name of its own. ngspice joins a digital net to an
 * analog node of the same name, which once put the 1.8 V logic straight
 * onto the 3.3 V row lines.
-AIN  [clk_a rstn_a frame_a expose_a row_a speed_a hold_a]
-+    [dig_clk dig_reset_n dig_frame_start dig_expose_end dig_row_start dig_speed dig_hold]
+AIN  [rstn_a frame_a expose_a row_a speed_a hold_a]
++    [dig_reset_n dig_frame_start dig_expose_end dig_row_start dig_speed dig_hold]
 +    to_logic
 .model to_logic adc_bridge in_low={vdd_logic/2} in_high={vdd_logic/2}
 
@@ -136,10 +134,20 @@ xdrv1    ramp  rst1  sel1  sel1b  vrest  0                       tgate
 xoff0    rst0  sel0b  0  0  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xoff1    rst1  sel1b  0  0  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* pinned photodiodes, light on the measured one in the second frame only
+* pinned photodiodes, light on the measured one only
 xppd0    pd0  0  ppd
 xppd1    pd1  0  ppd
-IPHOTO   pd1  0  PWL(0 0 {ee2-250n} 0 {ee2-249n} {iphoto} {ee2-50n} {iphoto} {ee2-49n} 0)
+IPHOTO   pd1  0  PWL(0 0 {ee1-250n} 0 {ee1-249n} {iphoto} {ee1-50n} {iphoto} {ee1-49n} 0)
+
+* FD probe
+* FD is sensed under its schematic name (xpixel.fd) and its extracted name
+* (xpixel_fd), because the loop core is simulated either way. The name that
+* does not exist makes a lone node that stays at 0 V, and 1 zF keeps it
+* solvable without loading the real FD.
+EFDS     fd_s    0  xcol.xcore.xpixel.fd  0  1
+CFDS     xcol.xcore.xpixel.fd  0  1e-21
+EFDE     fd_e    0  xcol.xcore.xpixel_fd  0  1
+CFDE     xcol.xcore.xpixel_fd  0  1e-21
 
 * line loads for the rest of the column and row, and the next stages
 CCOL     col     0  2p
@@ -159,10 +167,16 @@ CORST    outrst  0  0.2p
 
 .control
 set num_threads=1
-save v(col) v(sel1) v(hold_a) v(rstc_o) v(vref) v(xcol.xcore.xpixel.fd) v(tck)
-+    i(vdd) i(vddl) i(vcore) i(vramp) i(vsh) i(vls) v(rst1) v(xcol.xcore.b)
+* XSPICE lowers trtol to 1 for the whole circuit. The bridges' edges are
+* resolved by the breakpoints they set, so the analog default is restored.
+set xtrtol=7
+save v(col) v(sel1) v(hold_a) v(rstc_o) v(vref) v(fd_s) v(fd_e) v(tck)
++    i(vdd) i(vddl) i(vcore) i(vramp) i(vsh) i(vls) v(rst1) v(xcol.b)
+* The 1 ns print step is also the maximum step. Longer steps let ngspice
+* reject a step after the sequencer has run past it, which Icarus cannot undo.
 tran 1n $&tend uic
-wrdata column.dat v(col) v(sel1) v(hold_a) v(rstc_o) v(vref) v(xcol.xcore.xpixel.fd) v(tck)
-+    i(vdd) i(vddl) i(vcore) i(vramp) i(vsh) i(vls) v(rst1) v(xcol.xcore.b)
+let fd = v(fd_s) + v(fd_e)
+wrdata column.dat v(col) v(sel1) v(hold_a) v(rstc_o) v(vref) fd v(tck)
++    i(vdd) i(vddl) i(vcore) i(vramp) i(vsh) i(vls) v(rst1) v(xcol.b)
 .endc
 .end

@@ -175,7 +175,9 @@ def worst_margin(sweep):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    for name, sigmas in SHIFTS:
+    # the drawn core's own row is judged at nominal alone
+    shifts = SHIFTS[:1] if "--nominal" in sys.argv[1:] else SHIFTS
+    for name, sigmas in shifts:
         # a threshold shifted down is a gate raised against RAMP
         shift = -sigmas * M1_SIGMA_V
         label = f"shift{sigmas:+d}" if sigmas else "nominal"
