@@ -271,6 +271,40 @@ schematic at tt unless a corner is named.
    RST = 1.0 V, and the bench fails unless FD's relaxation time there is at
    least 100 times the edge time left.
 
+2.9 Digital nets joined to the row lines
+   The co-simulated sequencer's digital outputs were named like the 3.3 V
+   row lines (pr, tck, sel0, sel1), so ngspice joined them: at ss_cold PR
+   and TCK sat at 3.285 V over a 3.0 V supply and 0.69 mA flowed back into
+   VDD. This was the reverse current of section 3.7. Fix: every digital net
+   has a name of its own and is bridged explicitly.
+
+2.10 Column bench without OTAEN
+   The column level had no shifter for OTAEN, so the OTA was never enabled
+   in the whole-column bench. Fix: the eleventh level shifter.
+
+2.11 Co-simulation and the time step
+   With a maximum step above 1 ns, ngspice rejected steps after Icarus had
+   already advanced, which gave time-reversal errors. Fix: the column deck
+   keeps its 1 ns print step as the maximum step, and its clock is made in
+   the digital domain so that it adds no analog breakpoints.
+
+2.12 Negligible negative noise
+   The level shifters' fully-on pull-downs gave negative noise of up to
+   2.4e-4 of the variance, which stopped the estimate. Fix: a negative
+   contribution of at most 1e-3 of the variance is read as zero, and any
+   larger one still stops the estimate with the device's name.
+
+2.13 Photodiode model drained FD
+   The bench model's clamp at the pinning level drained FD through M2
+   during TCK (a dark step of 235 mV at tt and 457 mV at ff_hot), and its
+   1.0 V pin left a 600 mV transfer incomplete at ss_cold. Fix: the clamp
+   sits at 3.0 V and the pin at 0.6 V.
+
+2.14 Offset bench maximum step
+   A 20 ns maximum step in the offset transient moved the reset level by
+   0.04 to 0.22 mV, more than the 0.01 mV the cut may cost, so it was not
+   taken.
+
 3. Loop
 =======
 
@@ -319,19 +353,17 @@ schematic at tt unless a corner is named.
    +10 % and -8 % over the corners. Fix: the reference has the legs' width.
    Devices of g5v0d10v5 longer than 20 um find no model in ngspice.
 
-3.7 Supply bookkeeping at ss_cold in the column bench (open)
-   At ss_cold the column bench reads a steady reverse current of 0.24 to
-   0.69 mA into the VDD and rest-of-column supply sources in quiet parts of
-   the run, and none of the bench's other sources accounts for it, so the
-   printed power there is negative. The same bench gives 232 to 272 uW at
-   tt, and power is a row at tt only. Settling is read from the column line
-   and is not affected. The cause has not been found.
+3.7 Supply bookkeeping at ss_cold in the column bench
+   At ss_cold the first cut's column bench read a steady reverse current
+   of 0.24 to 0.69 mA into the VDD and rest-of-column supply sources, so
+   its printed power there was negative. The cause was the joining of the
+   digital nets to the row lines (section 2.9), which is mended.
 
 4. Noise rows
 =============
 
-The noise rows are short. Each attempt is listed with its figure at tt, from
-the schematic (estimates).
+The noise rows are short. Each attempt is listed with its figures, from the
+schematic unless the extracted core is named (estimates).
 
 4.1 Attempt 1
    OTA second cut (DC gm 358 uS, gain 20), shaped ramp trimmed on 8.3 pF
@@ -354,12 +386,27 @@ the schematic (estimates).
    ss_cold, where M1 turns off, so the ss_cold estimate is optimistic by up
    to that factor; at tt and ff_hot the check reads 1.0 to 1.1.
 
-4.3 Remaining route
-   A third attempt has not been made. The model's analysis points at loop
-   bandwidth (gm) as the lever: with K_max 20, a 15 MHz mirror pole, 0.8 pF
-   of replica and the shaped edge it gives 9.2 dB at tt for 420 uS (alpha
-   12) and 11.0 dB for 1 mS (alpha 15). Within 40 uA
-   the thick-oxide input pair gives about 330 uS, so the 6 us row needs
-   either more OTA current than the power row allows or an input stage
-   with more gm per current. The 1 us row is short by structure
-   (design review S4).
+4.3 Attempt 3
+   Second cut of the loop: OTA at 46 uA while enabled (gm 346 uS, gain
+   10.4, the most the phase margin at ff_hot allows with 6000 replica
+   fingers, section 1.15), sample-holds at 2 uA, and the windowed ramp
+   generator (sections 1.19 to 1.28). The noise bench now floors M1's
+   contribution at 4kT g_ds, because the kit gives 0.56 to 0.60 of it even
+   at tt near VDS = 0; the floor costs about 3 dB at 6 us. Estimates at tt
+   on the extracted core: 7.37 dB (10.68 dB on the kit's noise alone) at
+   6 us and 5.91 dB (6.76) at 1 us; on the schematic 6.74 and 4.86 dB. The
+   windowed ramp then had to be withdrawn from the column (section 1.31),
+   and the figures with the first cut's edge in the column stand in the
+   README and in signoff/pending. The 6 us row is short on both edges. The
+   model (model/loop.py, calibrated to the stability bench within 3.1
+   degrees at tt) gives 8.0 to 8.6 dB at 6 us for this loop with a 0.35 V
+   window, so gain is the limit: each unit of gain costs about 1.2 degrees
+   where the replica hands over, and a gain of 16 with this loop leaves
+   55 degrees or less at ff_hot.
+
+4.4 Remaining route
+   The analysis points at the gain the phase margin allows and at M1's
+   own noise. A higher gain needs a second zero or a lower replica ratio
+   at the hand-over without losing the schedule; a windowed edge whose
+   hard-reset level is set from VDD (section 1.31) restores the 1 us
+   figure of attempt 3.
