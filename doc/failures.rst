@@ -305,6 +305,15 @@ schematic at tt unless a corner is named.
    0.04 to 0.22 mV, more than the 0.01 mV the cut may cost, so it was not
    taken.
 
+2.15 Photocharge for the 100 mV step
+   The column bench's photocharge was found at the 1 us speed from a line
+   through the FD steps of 1 and 3.5 fC at each corner. The 100 mV charge
+   lies in the knee where the light first brings the empty well down to
+   its pin, and FD's reset level differs between the speeds, so the 100 mV
+   runs made 122.2 mV at tt at the 6 us speed and 108.6 mV at ff_hot at
+   the 1 us speed, outside the bench's 5 %. Open: a charge found for each
+   speed, on the run's own reset level.
+
 3. Loop
 =======
 

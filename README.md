@@ -42,7 +42,8 @@ drawn by layout/loopcore.py (layout/loopcore.png) and signed off on its own (sig
 The figures below come from `.ci/run` on a clean clone with an empty HOME on 2026-12-21 (`signoff run
 signoff/loopcore.toml`, then `signoff run signoff/alpine_hush.toml`, whose build/signoff/NAME/spec/values.csv
 holds every corner's value), and the column rows from `signoff sim signoff/alpine_hush.toml column` on the same
-tree. That run had not finished when this was written, so a figure marked "not read" was not yet printed. The loop core is drawn, so every bench of the
+tree. The column's photocharge was found at the 1 us speed, and two of its 100 mV runs land outside the
+bench's 5 % step check, so those runs print no settle or power figure. That run had not finished when this was written, so a figure marked "not read" was not yet printed. The loop core is drawn, so every bench of the
 column's configuration simulates its extraction with equal fingers merged (build/extracted); blocks outside
 it are schematics with estimated wire loads. Noise figures are estimates from .noise at operating points
 along the ramp, integrated by model/tracking.py with M1's noise floored at 4kT g_ds. The table lists every
@@ -58,9 +59,9 @@ locked row with its limit and its figure at each corner.
 | phase_margin | 55 degrees or more | 67.1 | 92.2 | 62.43 | extracted | met (same bench and extraction as the row below) |
 | phase_margin_drawn (loop core) | 55 degrees or more | 67.1 | 92.2 | 62.43 | extracted | met |
 | bias_startup | 10 us or less | -40.8 us at 1 ms (bias final before 90 % of the supply) | not read | not read | schematic | met in the first cut, bench unchanged but for the sign |
-| column_function_tt | 1000 ns or less, tt | 252 to 367 ns (1 us speed) | | | extracted core | met |
-| settle | 1000 ns or less | 252 to 367 ns (1 us) | 311 to 454 ns (1 us) | not read | extracted core | met where read |
-| power, 1 us / 6 us | 240 uW or less, tt | 153.9 uW (1 us speed) | | | extracted core | met |
+| column_function_tt | 1000 ns or less, tt | 252 to 367 ns (1 us), 323 ns (6 us, 600 mV) | | | extracted core | pending: the 6 us, 100 mV run's FD step is 122 mV |
+| settle | 1000 ns or less | 252 to 367 ns | 307 to 455 ns | 245 ns (1 us, 600 mV) | extracted core | pending: two 100 mV runs miss the 5 % FD step |
+| power, 1 us / 6 us | 240 uW or less, tt | 153.9 / 178.2 uW | | | extracted core | pending: one tt run prints no figure |
 | model_agreement | 1.5 dB or less | not built | | | | pending |
 | sequencer_bench, sequencer_reset | 0 | not built | | | | pending |
 | sequencer_setup_slack, hold_slack, route | 0 or better | not built | | | | pending |
