@@ -52,9 +52,9 @@ locked row with its limit and its figure at each corner.
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 | --- | --- | --- | --- | --- | --- | --- |
 | noise_reduction_6us (estimate) | 9 dB or more | 5.39 dB | 2.18 dB | 6.28 dB | extracted, first-cut ramp | pending; the bench also fails its 6 us edge check (6.11 to 6.31 us) |
-| noise_reduction_1us (estimate) | 4 dB or more | 1.13 dB | 0.25 dB | not printed | extracted, first-cut ramp | pending |
+| noise_reduction_1us (estimate) | 4 dB or more | 1.13 dB | 0.25 dB | 1.94 dB | extracted, first-cut ramp | pending |
 | noise_reduction_6us_stretch (estimate) | 15 dB or more, tt | 5.39 dB | | | extracted | stretch, missed |
-| offset_sigma, 30 samples, 1 us / 6 us | 2 mV or less | 5.58 / 1.33 mV | 10.3 / 7.6 mV | 3.9 mV (1 us, 23 samples read) | extracted | pending |
+| offset_sigma, 30 samples, 1 us / 6 us | 2 mV or less | 5.58 / 1.33 mV | 10.3 / 7.6 mV | 4.0 / 1.2 mV | extracted | pending |
 | offset_sigma_stretch | 1 mV or less, tt | 5.58 mV | | | extracted | stretch, missed |
 | phase_margin | 55 degrees or more | 67.1 | 92.2 | 62.43 | extracted | met (same bench and extraction as the row below) |
 | phase_margin_drawn (loop core) | 55 degrees or more | 67.1 | 92.2 | 62.43 | extracted | met |
