@@ -57,7 +57,6 @@ SHIFTS = (("", 0), ("_m1_minus2sigma", -2), ("_m1_plus2sigma", 2))
 
 CORE = """.include {header}
 .include {netlist}
-.include {root}/design/loopcore.spice
 .include {root}/benches/ppd.spice
 .include {root}/benches/loopcore_fixture.spice
 

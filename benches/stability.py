@@ -39,7 +39,6 @@ SHIFTS = (("", 0), ("_m1_minus1sigma", -1), ("_m1_minus2sigma", -2), ("_m1_plus2
 DECK = """stability: reset loop at quasi-static points of the ramp
 .include {header}
 .include {netlist}
-.include {root}/design/loopcore.spice
 .include {root}/benches/ppd.spice
 .include {root}/benches/loopcore_fixture.spice
 
