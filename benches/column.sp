@@ -32,13 +32,22 @@ column: whole column with the sequencer, two pixels in one frame
 * ---------------------------------------------------------------------------
 * photocharge
 * ---------------------------------------------------------------------------
-* Charge that moves FD by {step_mv} at each corner, found on this bench with
-* the extracted loop core at the 1 us speed, from the FD steps of two charges
-* (a line through 1 and 3.5 fC). The corner is told by its supply (3.0 V
-* ss_cold, 3.3 V tt, 3.6 V ff_hot).
-.param q_cold     = {step_mv > 300 ? 4.615f : 1.093f}
-.param q_typ      = {step_mv > 300 ? 4.829f : 1.473f}
-.param q_hot      = {step_mv > 300 ? 4.655f : 1.613f}
+* Charge that moves FD by {step_mv} at each corner and speed. Each value is
+* the charge of the run before it less its FD step error times that
+* corner's charge per mV between the 100 and 600 mV steps (7.04, 6.71 and
+* 6.08 fC/V). The corner is told by its supply (3.0 V ss_cold, 3.3 V tt,
+* 3.6 V ff_hot). The light lands in the knee of the photodiode model, where
+* the empty well's own charge and FD's reset level of each speed both
+* count, so one charge cannot serve both speeds.
+.param q_cold_1us = {step_mv > 300 ? 4.625f : 1.091f}
+.param q_cold_6us = {step_mv > 300 ? 4.608f : 1.079f}
+.param q_typ_1us  = {step_mv > 300 ? 4.874f : 1.444f}
+.param q_typ_6us  = {step_mv > 300 ? 4.705f : 1.324f}
+.param q_hot_1us  = {step_mv > 300 ? 4.724f : 1.560f}
+.param q_hot_6us  = {step_mv > 300 ? 4.688f : 1.531f}
+.param q_cold     = {speed > 0.5 ? q_cold_6us : q_cold_1us}
+.param q_typ      = {speed > 0.5 ? q_typ_6us : q_typ_1us}
+.param q_hot      = {speed > 0.5 ? q_hot_6us : q_hot_1us}
 .param qphoto     = {vdd < 3.15 ? q_cold : (vdd < 3.45 ? q_typ : q_hot)}
 .param t_light    = 200n
 .param iphoto     = {qphoto / t_light}
@@ -163,7 +172,7 @@ CORST    outrst  0  0.2p
 
 .csparam tend = {tend}
 
-.option method=gear reltol=1e-5 vntol=1e-7 abstol=1e-13 gmin=1e-15
+.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13 gmin=1e-15
 
 .control
 set num_threads=1

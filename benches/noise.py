@@ -39,10 +39,12 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import tracking  # noqa: E402
 
 K_BOLTZMANN = 1.380649e-23
-# SLOW, longest edge in us, transient length
-EDGES = {"6us": (1, 6.0, 10.6e-6), "1us": (0, 1.0, 2.6e-6)}
+# SLOW, longest edge in us, transient length, its maximum step
+EDGES = {"6us": (1, 6.0, 10.6e-6, 5e-9), "1us": (0, 1.0, 2.6e-6, 1e-9)}
 RAMP_START_S = 1e-6
 STEP_V = 0.01
+COARSE_STRIDE = 5
+MEMORY_DEPTH = 8.0
 STOP_V = 1.0
 BATCH = 12
 FROZEN_TAU = 50.0
@@ -88,7 +90,7 @@ xgen     vdd vddl 0 ramp ibramp b rstcs slows offs                         fixtu
 .control
 set num_threads=1
 save v(ramp) v({fd})
-tran 1n {stop}
+tran 1n {stop} 0 {max_step}
 wrdata ramp.dat v(ramp) v({fd})
 .endc
 .end
@@ -132,13 +134,15 @@ alter ifd dc = {current:.6e}
 op
 let gds = {gds}
 echo "{index} {level:.4f} {current:.6e} $&gds" >> steps.txt
-noise v({fd}) im1 dec 10 1 10g 1
+{noise}ac dec 10 1 10g
+wrdata z_{index} v({fd})
+destroy all
+"""
+
+NOISE = """noise v({fd}) im1 dec 10 1 10g 1
 setplot noise1
 wrdata noise_{index} all
 setplot const
-ac dec 10 1 10g
-wrdata z_{index} v({fd})
-destroy all
 """
 
 M1CHECK = """noise: the kit's channel noise of M1 against kT/C
@@ -315,9 +319,49 @@ def edge_time(time, ramp, vdd, t_start):
 
 
 # ---------------------------------------------------------------------------
+# quasi-static steps
+# ---------------------------------------------------------------------------
+class Runner:
+    """Batches of .op/.ac (and .noise) steps on the grid of RST levels.
+
+    Every step run gets the next index, so a level run twice (coarse, then
+    with noise) keeps two sets of files.
+    """
+
+    def __init__(self, work, env, deck, levels, currents, time_left):
+        self.work, self.env, self.deck = work, env, deck
+        self.levels, self.currents, self.time_left = levels, currents, time_left
+        self.count = 0
+
+    def until_frozen(self, start, stride, noise):
+        """Grid positions, relaxation times and run indices up to the first frozen step."""
+        positions, taus, indices = [], [], []
+        for first in range(start, len(self.levels), stride * BATCH):
+            batch = list(range(first, min(first + stride * BATCH, len(self.levels)), stride))
+            base = self.count
+            text = "".join(STEP.format(
+                level=self.levels[k], current=self.currents[k], index=base + j,
+                fd=self.env["fd"], gds=self.env["gds"],
+                noise=NOISE.format(fd=self.env["fd"], index=base + j) if noise else "")
+                for j, k in enumerate(batch))
+            ngspice(self.work, f"steps_{base}.sp", self.deck(text))
+            self.count += len(batch)
+            for j, k in enumerate(batch):
+                freq, z = tracking.read_ac_table(os.path.join(self.work, f"z_{base + j}"))
+                positions.append(k)
+                taus.append(tracking.slowest_pole(freq, z)[0])
+                indices.append(base + j)
+                if taus[-1] >= FROZEN_TAU * self.time_left(k):
+                    return np.array(positions), np.array(taus), indices
+        raise NoiseBenchError(f"FD is not frozen at RST = {self.levels[-1]:.2f} V "
+                              f"(tau {taus[-1]:.3g} s against "
+                              f"{self.time_left(len(self.levels) - 1):.3g} s of edge left)")
+
+
+# ---------------------------------------------------------------------------
 # one edge
 # ---------------------------------------------------------------------------
-def estimate_edge(work, env, c_fd, c_ov, slow, stop, shift):
+def estimate_edge(work, env, c_fd, c_ov, slow, stop, max_step, shift):
     """Frozen variances (M1 floored, kit only) and figures of one edge."""
     os.makedirs(work, exist_ok=True)
     core = CORE.format(shift=shift, **env)
@@ -326,7 +370,7 @@ def estimate_edge(work, env, c_fd, c_ov, slow, stop, shift):
     # ramp transient
     ngspice(work, "transient.sp", TRANSIENT.format(
         core=core, vdd_logic=env["vdd_logic"], slow=slow * env["vdd_logic"], stop=stop,
-        fd=env["fd"], start=RAMP_START_S, start_edge=RAMP_START_S + 1e-9))
+        max_step=max_step, fd=env["fd"], start=RAMP_START_S, start_edge=RAMP_START_S + 1e-9))
     data = np.loadtxt(os.path.join(work, "ramp.dat"), ndmin=2)
     if data.shape[1] != 4 or data.shape[0] < 100:
         raise NoiseBenchError(f"{work}/ramp.dat holds {data.shape}, not a transient")
@@ -348,35 +392,24 @@ def estimate_edge(work, env, c_fd, c_ov, slow, stop, shift):
     figures["coupling_pa"] = c_ov * np.median(-np.gradient(v, t)[v > 1.5]) * 1e12
     edge_end = t[np.flatnonzero(v < 0.01 * vdd)[0]]
 
-    # quasi-static steps in batches, up to the first frozen step
+    # coarse steps for the relaxation time alone, then noise steps over the
+    # stretch the frozen variance still remembers
     stepped = STEPPED.format(vdd=vdd, fd=env["fd"], vrd=VRD)
     if os.path.exists(os.path.join(work, "steps.txt")):
         os.remove(os.path.join(work, "steps.txt"))
-    tau, cut = [], None
-    for first in range(0, len(levels), BATCH):
-        batch = range(first, min(first + BATCH, len(levels)))
-        steps = "".join(STEP.format(level=levels[k], current=current_at[k], index=k,
-                                    fd=env["fd"], gds=env["gds"]) for k in batch)
-        ngspice(work, f"steps_{first}.sp", STEPS.format(core=core, stepped=stepped, steps=steps))
-        for k in batch:
-            freq, z = tracking.read_ac_table(os.path.join(work, f"z_{k}"))
-            tau.append(tracking.slowest_pole(freq, z)[0])
-            if tau[-1] >= FROZEN_TAU * (edge_end - time_at[k]):
-                cut = k
-                break
-        if cut is not None:
-            break
-    if cut is None:
-        raise NoiseBenchError(f"FD is not frozen at RST = {levels[-1]:.2f} V "
-                              f"(tau {tau[-1]:.3g} s against "
-                              f"{edge_end - time_at[-1]:.3g} s of edge left)")
+    runs = Runner(work, env, lambda text: STEPS.format(core=core, stepped=stepped, steps=text),
+                  levels, current_at, lambda k: edge_end - time_at[k])
+    coarse, coarse_tau, _ = runs.until_frozen(0, COARSE_STRIDE, noise=False)
+    start = coarse[tracking.memory_start(time_at[coarse], coarse_tau, MEMORY_DEPTH)]
+    fine, tau, indices = runs.until_frozen(start, 1, noise=True)
+    cut = len(fine) - 1
 
     # stationary variances, M1 floored at 4kT g_ds and as the kit gives it
-    steps = read_steps(os.path.join(work, "steps.txt"))
-    if [s[0] for s in steps[:cut + 1]] != list(range(cut + 1)):
+    steps = {step[0]: step for step in read_steps(os.path.join(work, "steps.txt"))}
+    if sorted(steps) != list(range(runs.count)):
         raise NoiseBenchError(f"{work}/steps.txt does not list the steps run")
     s2_floor, s2_kit, lifted = [], [], []
-    for k in range(cut + 1):
+    for k in indices:
         freq, total, parts = tracking.read_noise_table(os.path.join(work, f"noise_{k}"))
         if env["m1"] not in parts:
             raise NoiseBenchError(f"noise_{k} has no contribution of {env['m1']}")
@@ -386,8 +419,9 @@ def estimate_edge(work, env, c_fd, c_ov, slow, stop, shift):
         s2_floor.append(tracking.variance(freq, floored))
         s2_kit.append(tracking.variance(freq, total))
         lifted.append(s2_floor[-1] / s2_kit[-1])
-    times = time_at[:cut + 1] - time_at[0]
-    figures["frozen_rst_v"] = levels[cut]
+    times = time_at[fine] - time_at[fine[0]]
+    figures["frozen_rst_v"] = levels[fine[cut]]
+    figures["steps"] = runs.count
     figures["m1_floor_lift_max"] = max(lifted)
     return (tracking.track(times, np.array(s2_floor), np.array(tau)),
             tracking.track(times, np.array(s2_kit), np.array(tau)), figures)
@@ -434,11 +468,11 @@ def main():
         # a threshold shifted down is a gate raised against RAMP
         shift = -sigmas * M1_SIGMA_V
         label = f"shift{sigmas:+d}" if sigmas else "nominal"
-        for edge, (slow, limit_us, stop) in EDGES.items():
+        for edge, (slow, limit_us, stop, max_step) in EDGES.items():
             work = os.path.join(folder, label, edge)
             try:
                 frozen, frozen_kit, figures = estimate_edge(work, env, c_fd, c_ov, slow, stop,
-                                                            shift)
+                                                            max_step, shift)
             except NoiseBenchError as err:
                 failed_edges.append(f"{edge}{name}: {err}")
                 continue
@@ -457,6 +491,7 @@ def main():
                 print(f"frozen_{edge}_mv = {math.sqrt(frozen) * 1e3:.4f}")
                 print(f"m1_floor_lift_{edge} = {figures['m1_floor_lift_max']:.3f}")
                 print(f"m1_current_peak_{edge}_pa = {figures['m1_current_peak_pa']:.2f}")
+                print(f"steps_{edge} = {figures['steps']}")
 
     if failed_edges:
         raise NoiseBenchError("; ".join(failed_edges))

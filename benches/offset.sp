@@ -69,7 +69,7 @@ xgen     vdd vddl 0 ramp ibramp b rstcs slows offs                         fixtu
 .control
 set num_threads=1
 save v(col) v(vref) v(b)
-tran 2n $&t_stop
+tran 10n $&t_stop
 meas tran col_read find v(col) at=$&t_read
 meas tran ref_read find v(vref) at=$&t_read
 meas tran b_read find v(b) at=$&t_read

@@ -14,6 +14,9 @@ The pixel's M1 is then shifted against the OTA's replica by -1, -2 and +2
 sigma of its threshold mismatch, by raising or lowering its gate against
 RAMP. Every figure is from the netlist that signoff hands over (schematic
 until the core is drawn).
+
+Each sweep is read at 40 mV steps to its end, then again at 10 mV around
+its worst point.
 """
 
 import os
@@ -28,7 +31,9 @@ from tracking import NoiseInputError, read_ac_table  # noqa: E402
 
 # nfet_g5v0d10v5 at 8.2 mV um over sqrt(0.42 um x 0.5 um)
 M1_SIGMA_V = 0.0179
+COARSE_STEP_V = 0.04
 STEP_V = 0.01
+FINE_SPAN = 3
 FLOOR_V = 0.3
 BELOW_STEPS = 3
 F_START, F_STOP, POINTS_PER_DECADE = 1e3, 1e10, 20
@@ -60,7 +65,13 @@ xbias    vdd ibramp                                                        fixtu
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-let level = {vdd}
+{sweep}
+.endc
+.end
+"""
+
+# down from VDD until the loop gain has stayed under unity for a few steps
+COARSE = """let level = {vdd}
 let index = 0
 let below = 0
 while level > {floor}
@@ -83,23 +94,37 @@ while level > {floor}
   end
   let level = level - {step}
   let index = index + 1
-end
-.endc
-.end
-"""
+end"""
+
+# listed levels
+FINE = """let index = 0
+foreach level {levels}
+  alter vramp dc = $level
+  ac dec {ppd} {fstart} {fstop}
+  let gain = v(col) / v(vref)
+  wrdata ac_$&index gain
+  echo "step $&index $level" >> steps.txt
+  let index = index + 1
+end"""
 
 
 class StabilityError(Exception):
     pass
 
 
-def run_sweep(folder, shift):
+def run_sweep(folder, shift, levels=None):
+    """Coarse sweep from VDD down, or the listed RST levels."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    common = dict(ppd=POINTS_PER_DECADE, fstart=F_START, fstop=F_STOP)
+    if levels is None:
+        sweep = COARSE.format(vdd=vdd, floor=FLOOR_V, step=COARSE_STEP_V, fmin=F_MIN_CROSSING,
+                              below_steps=BELOW_STEPS, **common)
+    else:
+        sweep = FINE.format(levels=" ".join(f"{level:.4f}" for level in levels), **common)
     deck = DECK.format(
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-        root=os.getcwd(), vdd=float(os.environ["SIGNOFF_VDD"]),
-        vdd_logic=float(os.environ["SIGNOFF_VDD_LOGIC"]), shift=shift, floor=FLOOR_V,
-        step=STEP_V, ppd=POINTS_PER_DECADE, fstart=F_START, fstop=F_STOP,
-        fmin=F_MIN_CROSSING, below_steps=BELOW_STEPS)
+        root=os.getcwd(), vdd=vdd, vdd_logic=float(os.environ["SIGNOFF_VDD_LOGIC"]),
+        shift=shift, sweep=sweep)
     os.makedirs(folder, exist_ok=True)
     for name in os.listdir(folder):
         if name == "steps.txt" or name.startswith("ac_"):
@@ -113,6 +138,12 @@ def run_sweep(folder, shift):
     if result.returncode != 0 or "rror" in result.stdout + result.stderr:
         raise StabilityError(f"ngspice failed in {folder}")
     return read_sweep(folder)
+
+
+def fine_levels(worst_level, vdd):
+    """10 mV steps on both sides of the coarse sweep's worst level, below VDD."""
+    offsets = [k for k in range(-FINE_SPAN, FINE_SPAN + 1) if k]
+    return [worst_level + k * STEP_V for k in offsets if worst_level + k * STEP_V <= vdd + 1e-9]
 
 
 def read_sweep(folder):
@@ -172,15 +203,29 @@ def worst_margin(sweep):
     return worst
 
 
+def refined_margin(coarse, fine):
+    """Worst margin of the coarse sweep, or of the fine points around it if lower."""
+    worst = worst_margin(coarse)
+    for level, freq, closed in fine:
+        for f_c, margin in unity_crossings(freq, closed / (1 - closed)):
+            if margin < worst[0]:
+                worst = (margin, f_c, level)
+    return worst
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ["SIGNOFF_VDD"])
     # the drawn core's own row is judged at nominal alone
     shifts = SHIFTS[:1] if "--nominal" in sys.argv[1:] else SHIFTS
     for name, sigmas in shifts:
         # a threshold shifted down is a gate raised against RAMP
         shift = -sigmas * M1_SIGMA_V
         label = f"shift{sigmas:+d}" if sigmas else "nominal"
-        margin, f_c, level = worst_margin(run_sweep(os.path.join(folder, label), shift))
+        coarse = run_sweep(os.path.join(folder, label, "coarse"), shift)
+        levels = fine_levels(worst_margin(coarse)[2], vdd)
+        fine = run_sweep(os.path.join(folder, label, "fine"), shift, levels)
+        margin, f_c, level = refined_margin(coarse, fine)
         print(f"phase_margin{name}_deg = {margin:.2f}")
         print(f"crossing{name}_mhz = {f_c / 1e6:.4g}")
         print(f"crossing{name}_rst_v = {level:.3f}")

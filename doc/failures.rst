@@ -302,17 +302,39 @@ schematic at tt unless a corner is named.
 
 2.14 Offset bench maximum step
    A 20 ns maximum step in the offset transient moved the reset level by
-   0.04 to 0.22 mV, more than the 0.01 mV the cut may cost, so it was not
-   taken.
+   0.04 to 0.22 mV and was not taken. A 10 ns step halves the run and moves every sample's reset
+   level by about the same amount (0.006 to 0.033 mV at tt, 0.02 to
+   0.04 mV at ss_cold at 1 us), so the sigma moves by 0.003 mV (1 us) and
+   0.001 mV (6 us) at tt and 0.02 mV (0.2 %) at ss_cold. It is taken. A
+   relative tolerance of 1e-3 moved the ss_cold levels by 3 to 12 mV and
+   is not.
 
 2.15 Photocharge for the 100 mV step
    The column bench's photocharge was found at the 1 us speed from a line
    through the FD steps of 1 and 3.5 fC at each corner. The 100 mV charge
    lies in the knee where the light first brings the empty well down to
    its pin, and FD's reset level differs between the speeds, so the 100 mV
-   runs made 122.2 mV at tt at the 6 us speed and 108.6 mV at ff_hot at
-   the 1 us speed, outside the bench's 5 %. Open: a charge found for each
-   speed, on the run's own reset level.
+   runs made 122.2 mV at tt and 113.5 mV at ff_hot at the 6 us speed and
+   108.6 mV at ff_hot at the 1 us speed, outside the bench's 5 %. Fix: a
+   charge for each corner and speed, each the charge of the previous run
+   less its step error times that corner's charge per mV between the two
+   steps. At tt the four runs now make 101.2, 601.3, 99.9 and 601.7 mV.
+
+2.16 CI time
+   CI took 53 minutes on 8 cores. The column runs were held at a 1 ns step
+   by the co-simulation, so their tolerance was the lever: a relative
+   tolerance of 1e-4 instead of 1e-5 saves a quarter and moves the 6 us,
+   600 mV run at tt by 0.37 ns of settling, 1.5 mV of FD step and 0.04 uW
+   of power; 1e-3 would move the settling by 2 ns and the FD step by 8 mV
+   and is not taken, because the band is 0.1 % of the step. The noise
+   bench now finds M1's relaxation time at 50 mV steps first and runs its
+   10 mV noise steps only over the part of the edge that the frozen
+   variance still remembers to within exp(-8); at tt both figures moved by
+   less than 0.001 dB and the 6 us edge took 96 steps instead of 165. The
+   stability sweep reads 40 mV steps to its end and then 10 mV steps on
+   both sides of its worst point; at tt all four margins were the same to
+   0.01 degree in 88 s instead of 5.5 minutes. The offset bench's step is
+   in section 2.14.
 
 3. Loop
 =======
@@ -367,6 +389,19 @@ schematic at tt unless a corner is named.
    of 0.24 to 0.69 mA into the VDD and rest-of-column supply sources, so
    its printed power there was negative. The cause was the joining of the
    digital nets to the row lines (section 2.9), which is mended.
+
+3.8 Model's 1 us figure below the estimate
+   The loop model (model/loop.py) read the 1 us reduction 1.4 dB below the
+   first cut's estimate, and at the second cut it reads 0.43 dB against the
+   estimate's 1.13 dB at tt. The model takes a straight edge from VDD to
+   0 V, while the first-cut generator's edge at the freeze (RST near 2.0 V)
+   falls at 2.35 V/us at 1 us and 0.29 V/us at 6 us in the noise bench's
+   transient at tt, 1.4 and 1.9 times slower than the straight edge. With
+   the straight edge of that slope (1.40 us and 11.4 us) the model reads
+   0.82 dB at 1 us, 0.3 dB below the estimate, and 7.13 dB at 6 us, which
+   lies between the estimate with M1's noise floored (5.39 dB) and with the
+   kit's M1 noise (7.51 dB). The model's edge must therefore be the
+   generator's own slope at the freeze, not its VDD-to-0 time.
 
 4. Noise rows
 =============

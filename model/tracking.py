@@ -574,6 +574,34 @@ def track(times, s2, tau, v0=None) -> float:
     return v
 
 
+def memory_start(times, tau, depth) -> int:
+    """Last point before the end from which the end keeps exp(-depth) of the variance.
+
+    Walking back from the last point, the decays 2 dt / tau of the intervals
+    (log-mean rates, as in track) are summed until they reach depth. A track
+    that starts there from the stationary variance differs from one started
+    earlier by at most exp(-depth) of the starting error.
+    """
+    times = np.asarray(times, dtype=float)
+    tau = np.asarray(tau, dtype=float)
+    if times.ndim != 1 or len(times) < 1 or times.shape != tau.shape:
+        raise NoiseInputError("memory_start needs times and tau of one length")
+    if not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+        raise NoiseInputError("memory_start needs finite, rising times")
+    if np.any(np.isnan(tau)) or np.any(tau < 0):
+        raise NoiseInputError("memory_start got a negative or nan relaxation time")
+    if not depth > 0:
+        raise NoiseInputError("memory_start needs a positive depth")
+    with np.errstate(divide="ignore"):
+        rates = 1.0 / tau
+    decay = 0.0
+    for k in range(len(times) - 1, 0, -1):
+        decay += 2.0 * _mean_rate(float(rates[k - 1]), float(rates[k])) * (times[k] - times[k - 1])
+        if decay >= depth:
+            return k - 1
+    return 0
+
+
 def reduction_db(ktc, frozen) -> float:
     """Reduction of the frozen variance against the hard reset's kT/C."""
     if not (math.isfinite(ktc) and math.isfinite(frozen) and ktc > 0 and frozen > 0):

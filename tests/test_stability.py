@@ -171,3 +171,31 @@ def test_garbled_ac(tmp_path, case):
     (tmp_path / "ac_1").write_text((CASES / case).read_text().replace("v(fd)", "gain "))
     with pytest.raises(StabilityError):
         stability.read_sweep(tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# coarse sweep refined around its worst point
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("fine_first", [True, False])
+def test_refined_margin_takes_the_lower(fine_first):
+    low, high = POINTS[1], POINTS[0]
+    assert two_pole_margin(*low)[1] < two_pole_margin(*high)[1] - 20
+    coarse_point, fine_point = (high, low) if fine_first else (low, high)
+    coarse = sweep_of([two_pole(*coarse_point), UNDER])
+    fine = [(3.31, FREQ, closed(two_pole(*fine_point)))]
+    margin, f_c, level = stability.refined_margin(coarse, fine)
+    assert abs(margin - two_pole_margin(*low)[1]) < 0.5
+    assert abs(level - (3.31 if fine_first else 3.3)) < 1e-9
+
+
+def test_refined_margin_needs_an_ended_coarse_sweep():
+    with pytest.raises(StabilityError, match="still above unity"):
+        stability.refined_margin(sweep_of([two_pole(*POINTS[0])]), [])
+
+
+def test_fine_levels_around_the_worst():
+    levels = stability.fine_levels(2.06, 3.3)
+    assert len(levels) == 2 * stability.FINE_SPAN
+    assert min(levels) == pytest.approx(2.06 - 0.03) and max(levels) == pytest.approx(2.09)
+    assert 2.06 not in levels
+    assert max(stability.fine_levels(3.3, 3.3)) <= 3.3 + 1e-9

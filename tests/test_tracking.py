@@ -504,3 +504,40 @@ def test_negligible_negative_contribution(tmp_path, share, fails):
         _, total, contributions = tracking.read_noise_table(path)
         assert np.all(contributions["xfix.xlk1.xmn1"] == 0)
         assert np.allclose(total, psd, rtol=1e-12)
+
+
+# ---------------------------------------------------------------------------
+# where the frozen variance stops remembering
+# ---------------------------------------------------------------------------
+def test_memory_start_of_a_constant_tau():
+    # each interval forgets 2 dt / tau = 2, so depth 4 needs the last two
+    times = np.arange(10.0)
+    assert tracking.memory_start(times, np.ones(10), 4.0) == 7
+    assert tracking.memory_start(times, np.full(10, 2.0), 4.0) == 5
+    assert tracking.memory_start(times, np.ones(10), 100.0) == 0
+
+
+def test_memory_start_keeps_the_end_within_depth():
+    times = np.linspace(0, 1e-6, 200)
+    tau = 1e-8 * np.exp(times / 2e-7)
+    s2 = 1e-7 * (1 + times / 1e-6)
+    start = tracking.memory_start(times, tau, 8.0)
+    assert 0 < start < 199
+    full = tracking.track(times, s2, tau, v0=0.0)
+    late = tracking.track(times[start:], s2[start:], tau[start:])
+    assert abs(late / full - 1) < 1e-3
+    # started from zero well after it, the end still remembers the start
+    short = tracking.track(times[start + 20:], s2[start + 20:], tau[start + 20:], v0=0.0)
+    assert abs(short / full - 1) > 1e-3
+
+
+@pytest.mark.parametrize("times, tau, depth", [
+    ([0.0, 1.0], [1.0], 1.0),
+    ([0.0, 0.0], [1.0, 1.0], 1.0),
+    ([0.0, 1.0], [1.0, -1.0], 1.0),
+    ([0.0, 1.0], [1.0, math.nan], 1.0),
+    ([0.0, 1.0], [1.0, 1.0], 0.0),
+])
+def test_memory_start_rejects(times, tau, depth):
+    with pytest.raises(NoiseInputError):
+        tracking.memory_start(times, tau, depth)
