@@ -330,7 +330,7 @@ schematic at tt unless a corner is named.
    bench now finds M1's relaxation time at 50 mV steps first and runs its
    10 mV noise steps only over the part of the edge that the frozen
    variance still remembers to within exp(-8); at tt both figures moved by
-   less than 0.001 dB and the 6 us edge took 96 steps instead of 165. The
+   less than 0.001 dB and the 6 us edge took 96 steps instead of 168. The
    stability sweep reads 40 mV steps to its end and then 10 mV steps on
    both sides of its worst point; at tt all four margins were the same to
    0.01 degree in 88 s instead of 5.5 minutes. The offset bench's step is
