@@ -27,6 +27,7 @@ and printed as m1_noise_ratio beside the estimate. Every figure printed
 here is an estimate, from the netlist that signoff hands over.
 """
 
+import concurrent.futures
 import math
 import os
 import re
@@ -47,6 +48,7 @@ COARSE_STRIDE = 5
 MEMORY_DEPTH = 8.0
 STOP_V = 1.0
 BATCH = 12
+WORKERS = 2
 FROZEN_TAU = 50.0
 FROZEN_SHARE = 0.05
 M1_SIGMA_V = 0.0179
@@ -129,12 +131,13 @@ set wr_vecnames
 .end
 """
 
+# Each analysis finds its own operating point, so g_ds is read after the
+# last one rather than from an .op of its own.
 STEP = """alter vramp dc = {level:.4f}
 alter ifd dc = {current:.6e}
-op
+{noise}ac dec 10 1 10g
 let gds = {gds}
 echo "{index} {level:.4f} {current:.6e} $&gds" >> steps.txt
-{noise}ac dec 10 1 10g
 wrdata z_{index} v({fd})
 destroy all
 """
@@ -463,35 +466,41 @@ def main():
         ratio = value / (K_BOLTZMANN * env["temp_k"] / c_node)
         print(f"m1_noise_ratio_{int(level * 1000)}mv = {ratio:.3f}")
 
+    # every edge and shift in its own folder, two ngspice runs at a time
+    jobs = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for name, sigmas in SHIFTS:
+            # a threshold shifted down is a gate raised against RAMP
+            shift = -sigmas * M1_SIGMA_V
+            label = f"shift{sigmas:+d}" if sigmas else "nominal"
+            for edge, (slow, limit_us, stop, max_step) in EDGES.items():
+                work = os.path.join(folder, label, edge)
+                jobs.append((name, sigmas, edge, limit_us, pool.submit(
+                    estimate_edge, work, env, c_fd, c_ov, slow, stop, max_step, shift)))
+
     failed_edges = []
-    for name, sigmas in SHIFTS:
-        # a threshold shifted down is a gate raised against RAMP
-        shift = -sigmas * M1_SIGMA_V
-        label = f"shift{sigmas:+d}" if sigmas else "nominal"
-        for edge, (slow, limit_us, stop, max_step) in EDGES.items():
-            work = os.path.join(folder, label, edge)
-            try:
-                frozen, frozen_kit, figures = estimate_edge(work, env, c_fd, c_ov, slow, stop,
-                                                            max_step, shift)
-            except NoiseBenchError as err:
-                failed_edges.append(f"{edge}{name}: {err}")
-                continue
-            if not sigmas:
-                print(f"edge_{edge}_us = {figures['edge_us']:.3f}")
-                print(f"ramp_top_{edge}_v = {figures['top_v']:.3f}")
-                print(f"coupling_{edge}_pa = {figures['coupling_pa']:.2f}")
-            # An edge longer than its limit is estimated and printed, and fails the bench.
-            if figures["edge_us"] > limit_us:
-                failed_edges.append(f"{edge}{name}: edge is {figures['edge_us']:.3f} us, "
-                                    f"longer than {limit_us} us")
-            print(f"reduction_{edge}{name}_db = {tracking.reduction_db(ktc, frozen):.3f}")
-            print(f"reduction_{edge}{name}_kit_db = {tracking.reduction_db(ktc, frozen_kit):.3f}")
-            print(f"frozen_rst_{edge}{name}_v = {figures['frozen_rst_v']:.3f}")
-            if not sigmas:
-                print(f"frozen_{edge}_mv = {math.sqrt(frozen) * 1e3:.4f}")
-                print(f"m1_floor_lift_{edge} = {figures['m1_floor_lift_max']:.3f}")
-                print(f"m1_current_peak_{edge}_pa = {figures['m1_current_peak_pa']:.2f}")
-                print(f"steps_{edge} = {figures['steps']}")
+    for name, sigmas, edge, limit_us, job in jobs:
+        try:
+            frozen, frozen_kit, figures = job.result()
+        except NoiseBenchError as err:
+            failed_edges.append(f"{edge}{name}: {err}")
+            continue
+        if not sigmas:
+            print(f"edge_{edge}_us = {figures['edge_us']:.3f}")
+            print(f"ramp_top_{edge}_v = {figures['top_v']:.3f}")
+            print(f"coupling_{edge}_pa = {figures['coupling_pa']:.2f}")
+        # An edge longer than its limit is estimated and printed, and fails the bench.
+        if figures["edge_us"] > limit_us:
+            failed_edges.append(f"{edge}{name}: edge is {figures['edge_us']:.3f} us, "
+                                f"longer than {limit_us} us")
+        print(f"reduction_{edge}{name}_db = {tracking.reduction_db(ktc, frozen):.3f}")
+        print(f"reduction_{edge}{name}_kit_db = {tracking.reduction_db(ktc, frozen_kit):.3f}")
+        print(f"frozen_rst_{edge}{name}_v = {figures['frozen_rst_v']:.3f}")
+        if not sigmas:
+            print(f"frozen_{edge}_mv = {math.sqrt(frozen) * 1e3:.4f}")
+            print(f"m1_floor_lift_{edge} = {figures['m1_floor_lift_max']:.3f}")
+            print(f"m1_current_peak_{edge}_pa = {figures['m1_current_peak_pa']:.2f}")
+            print(f"steps_{edge} = {figures['steps']}")
 
     if failed_edges:
         raise NoiseBenchError("; ".join(failed_edges))
