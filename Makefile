@@ -73,9 +73,14 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
+# The drawn core's own sign-off runs beside the column's, and its log is
+# printed once both have ended. CI passes only if both do.
 ci: rtl test extracted pending
-	$(SIGNOFF_RUN) $(LOOPCORE)
-	$(SIGNOFF_RUN) $(CONFIG)
+	@$(SIGNOFF_RUN) $(LOOPCORE) > $(BUILD)/loopcore-signoff.log 2>&1 & drawn=$$!; \
+	  $(SIGNOFF_RUN) $(CONFIG); models=$$?; \
+	  wait $$drawn; core=$$?; \
+	  echo "$(SIGNOFF_RUN) $(LOOPCORE)"; cat $(BUILD)/loopcore-signoff.log; \
+	  test $$models -eq 0 -a $$core -eq 0
 	@$(MAKE) --no-print-directory pending
 
 # block benches at the corner crossings, outside CI

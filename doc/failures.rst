@@ -321,20 +321,22 @@ schematic at tt unless a corner is named.
    steps. At tt the four runs now make 101.2, 601.3, 99.9 and 601.7 mV.
 
 2.16 CI time
-   CI took 53 minutes on 8 cores. The column runs were held at a 1 ns step
-   by the co-simulation, so their tolerance was the lever: a relative
-   tolerance of 1e-4 instead of 1e-5 saves a quarter and moves the 6 us,
-   600 mV run at tt by 0.37 ns of settling, 1.5 mV of FD step and 0.04 uW
-   of power; 1e-3 would move the settling by 2 ns and the FD step by 8 mV
-   and is not taken, because the band is 0.1 % of the step. The noise
+   CI took 53 minutes on 8 cores, most of it in the column bench, whose
+   runs are held at a 1 ns step by the co-simulation (2 and 5 ns gave
+   time-reversal errors in Icarus). Its matrix is now solved by KLU, which
+   gives the same figures to 0.001 ns in 62 % of the time. A relative
+   tolerance of 1e-4 instead of 1e-5 would save another quarter but moves
+   the 600 mV settling at tt by 0.4 to 0.5 ns and the FD step by 1.5 mV,
+   against a band of 0.1 % of the step, so it is not taken. The noise
    bench now finds M1's relaxation time at 50 mV steps first and runs its
    10 mV noise steps only over the part of the edge that the frozen
-   variance still remembers to within exp(-8); at tt both figures moved by
-   less than 0.001 dB and the 6 us edge took 96 steps instead of 168. The
-   stability sweep reads 40 mV steps to its end and then 10 mV steps on
-   both sides of its worst point; at tt all four margins were the same to
-   0.01 degree in 88 s instead of 5.5 minutes. The offset bench's step is
-   in section 2.14.
+   variance still remembers to within exp(-8), reads g_ds after the step's
+   last analysis instead of from an .op of its own, and runs two edges at
+   a time; at tt every figure is unchanged to 0.001 dB and the bench takes
+   10 minutes instead of 21 on a loaded machine. The stability sweep reads
+   40 mV steps to its end and then 10 mV steps on both sides of its worst
+   point; at tt all four margins were the same to 0.01 degree in 88 s
+   instead of 5.5 minutes. The offset bench's step is in section 2.14.
 
 3. Loop
 =======
