@@ -135,14 +135,14 @@ set wr_vecnames
 # last one rather than from an .op of its own.
 STEP = """alter vramp dc = {level:.4f}
 alter ifd dc = {current:.6e}
-{noise}ac dec 10 1 10g
+{noise}ac dec 5 1 10g
 let gds = {gds}
 echo "{index} {level:.4f} {current:.6e} $&gds" >> steps.txt
 wrdata z_{index} v({fd})
 destroy all
 """
 
-NOISE = """noise v({fd}) im1 dec 10 1 10g 1
+NOISE = """noise v({fd}) im1 dec 5 1 10g 1
 setplot noise1
 wrdata noise_{index} all
 setplot const

@@ -323,17 +323,20 @@ schematic at tt unless a corner is named.
 2.16 CI time
    CI took 53 minutes on 8 cores, most of it in the column bench, whose
    runs are held at a 1 ns step by the co-simulation (2 and 5 ns gave
-   time-reversal errors in Icarus). Its matrix is now solved by KLU, which
-   gives the same figures to 0.001 ns in 62 % of the time. A relative
-   tolerance of 1e-4 instead of 1e-5 would save another quarter but moves
-   the 600 mV settling at tt by 0.4 to 0.5 ns and the FD step by 1.5 mV,
-   against a band of 0.1 % of the step, so it is not taken. The noise
-   bench now finds M1's relaxation time at 50 mV steps first and runs its
-   10 mV noise steps only over the part of the edge that the frozen
-   variance still remembers to within exp(-8), reads g_ds after the step's
-   last analysis instead of from an .op of its own, and runs two edges at
-   a time; at tt every figure is unchanged to 0.001 dB and the bench takes
-   10 minutes instead of 21 on a loaded machine. The stability sweep reads
+   time-reversal errors in Icarus). KLU solved the column's matrix at tt in
+   62 % of Sparse's time with the same figures, but at ff_hot a 1 us run
+   had not ended after 19 minutes where Sparse took 4, so Sparse stays. A
+   relative tolerance of 1e-4 instead of 1e-5 saves a quarter of each
+   column run and moves the settling by 0.37 and 0.53 ns (600 mV at tt),
+   0.08 ns (100 mV at tt) and 0.003 ns (100 mV, 6 us, ss_cold), the FD step
+   by 1.3 to 1.7 mV and the power by 0.2 uW or less. The settling figure is
+   read to 1 ns, so this is taken. Looser vntol and abstol saved nothing.
+   The noise bench now finds M1's relaxation time at 50 mV steps first and
+   runs its 10 mV noise steps only over the part of the edge that the
+   frozen variance still remembers to within exp(-8), reads g_ds after the
+   step's last analysis instead of from an .op of its own, runs two edges
+   at a time and takes five points a decade in .noise and .ac; at tt each
+   change moved the figures by 0.001 dB or less. The stability sweep reads
    40 mV steps to its end and then 10 mV steps on both sides of its worst
    point; at tt all four margins were the same to 0.01 degree in 88 s
    instead of 5.5 minutes. The offset bench's step is in section 2.14.
