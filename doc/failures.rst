@@ -307,7 +307,9 @@ schematic at tt unless a corner is named.
    0.04 mV at ss_cold at 1 us), so the sigma moves by 0.003 mV (1 us) and
    0.001 mV (6 us) at tt and 0.02 mV (0.2 %) at ss_cold. It is taken. A
    relative tolerance of 1e-3 moved the ss_cold levels by 3 to 12 mV and
-   is not.
+   is not. The bench's own 1e-4 is not converged to that degree at ss_cold
+   either: 5e-5 moves the same three 1 us samples by 0.08 to 0.40 mV, so
+   the ss_cold sigma carries about 0.2 mV of solver error.
 
 2.15 Photocharge for the 100 mV step
    The column bench's photocharge was found at the 1 us speed from a line
