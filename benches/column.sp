@@ -39,12 +39,12 @@ column: whole column with the sequencer, two pixels in one frame
 * 3.6 V ff_hot). The light lands in the knee of the photodiode model, where
 * the empty well's own charge and FD's reset level of each speed both
 * count, so one charge cannot serve both speeds.
-.param q_cold_1us = {step_mv > 300 ? 4.625f : 1.091f}
-.param q_cold_6us = {step_mv > 300 ? 4.608f : 1.079f}
-.param q_typ_1us  = {step_mv > 300 ? 4.874f : 1.444f}
-.param q_typ_6us  = {step_mv > 300 ? 4.705f : 1.324f}
-.param q_hot_1us  = {step_mv > 300 ? 4.724f : 1.560f}
-.param q_hot_6us  = {step_mv > 300 ? 4.688f : 1.531f}
+.param q_cold_1us = {step_mv > 300 ? 4.611f : 1.085f}
+.param q_cold_6us = {step_mv > 300 ? 4.628f : 1.098f}
+.param q_typ_1us  = {step_mv > 300 ? 4.702f : 1.324f}
+.param q_typ_6us  = {step_mv > 300 ? 4.688f : 1.321f}
+.param q_hot_1us  = {step_mv > 300 ? 4.690f : 1.530f}
+.param q_hot_6us  = {step_mv > 300 ? 4.679f : 1.523f}
 .param q_cold     = {speed > 0.5 ? q_cold_6us : q_cold_1us}
 .param q_typ      = {speed > 0.5 ? q_typ_6us : q_typ_1us}
 .param q_hot      = {speed > 0.5 ? q_hot_6us : q_hot_1us}

@@ -149,7 +149,72 @@ the input offset is about +40 mV, and at ff_hot_3v0 X falls to 1.25 V
 (-39 mV). This is listed in signoff/pending as a crossing the OTA misses,
 together with its effect on the loop (Section 3).
 
-The ramp generator's crossings were run on its windowed second cut, which
-is not in the column (doc/failures.rst 1.31); the first cut that replaced
-it was not run at the crossings. The loop's phase margin at fs_cold_3v0 and
-ss_cold_passives_low (stability bench) is 95.1 and 89.1 degrees.
+The ramp generator's third cut, which is in the column, was run at the
+crossings on its block bench (``signoff sim crossings/crossings.toml
+rampgen_block``). Its load is the drawn RST line with the replica's gates
+and RAMP's extracted wiring. The table below gives each edge from its high
+level to 0 V with OFF held low, and the block's power over a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - 6 us edge (us)
+     - 1 us edge (us)
+     - Power, 6 us (uW)
+     - Power, 1 us (uW)
+   * - ss_hot
+     - 4.87
+     - 0.860
+     - 12.4
+     - 20.5
+   * - ff_cold
+     - 3.86
+     - 0.703
+     - 16.4
+     - 30.4
+   * - ff_hot_3v0
+     - 4.00
+     - 0.710
+     - 13.7
+     - 23.4
+   * - sf_cold_3v0
+     - 4.32
+     - 0.779
+     - 10.5
+     - 18.8
+   * - sf_cold_3v6
+     - 4.32
+     - 0.778
+     - 27.1
+     - 28.5
+   * - fs_cold_3v0
+     - 4.30
+     - 0.770
+     - 10.3
+     - 18.1
+   * - fs_cold_3v6
+     - 4.29
+     - 0.789
+     - 15.5
+     - 28.6
+   * - ss_cold_passives_low
+     - 3.50
+     - 0.635
+     - 10.3
+     - 18.8
+   * - ff_hot_passives_high
+     - 5.30
+     - 0.933
+     - 18.7
+     - 31.7
+
+Every edge is within its limit on the block bench. In the loop core the
+same edges run 12 to 17 % longer than on the block bench (1 us edge at tt
+0.776 us on the block, 0.867 to 0.910 us in loop-core transients), so at
+ff_hot_passives_high the 1 us edge would reach about 1.05 to 1.09 us there.
+That crossing was not run on the loop core and is listed in signoff/pending.
+At sf_cold_3v6 the enable latch sets and clears again after the bottom
+segment until OFF, which draws 8 to 13 uA for that time (27.1 uW at 6 us);
+the second cut did the same there. The loop's phase margin at fs_cold_3v0
+and ss_cold_passives_low (stability bench) is 95.1 and 89.1 degrees.

@@ -268,19 +268,23 @@ netlists and results.
        19.3 mV sigma between M1 and its sensing fingers; at 6 us and ff_hot
        the freeze lands 1.1 sigma before the fast bottom.
      - Misses the 6 us row for about one pixel in seven at ff_hot
-     - Each speed's window centred on its own freeze point by M1-sized
-       sensing fingers. Built and measured (doc/failures.rst 1.19 to 1.28)
-       but withdrawn from the column (1.31), so the fix is open.
+     - Each speed's window placed from B by six M1-sized sensing fingers
+       with a trip current of its own. Built in the second cut, withdrawn
+       (doc/failures.rst 1.31), and kept in the third cut, which is in the
+       column (1.32 to 1.39).
      - noise and stability benches print their figures with M1 shifted by
        -2 and +2 sigma against RAMP, at every corner.
    * - T2
      - The 1 us edge budget does not close from VDD: the top takes 0.21 to
        0.35 us and the replica keeps releasing charge into the window.
      - Misses the 1 us edge time or window slope
-     - A clamp above B was built, but at about B + 0.9 V it left M1 barely
-       on in the hard reset and locked the column up at power-up
-       (doc/failures.rst 1.31). Open: the first cut's edge from VDD is in
-       the column.
+     - A clamp above B alone locked the column up at power-up
+       (doc/failures.rst 1.31). The third cut resets in two phases: RST at
+       VDD first, then lowered to the window's top plus about 0.1 V
+       (B + 0.9 to 1.15 V, never below a floor of 1.7 to 2.1 V set from
+       VDD), so the replica's charge leaves inside the reset and the top
+       segment is short (1.33, 1.38). This is lower than the plan's
+       B + 1.6 V.
      - rampgen_block prints the edge times at every corner; the noise bench
        fails on an edge longer than 6 us or 1 us.
    * - T3

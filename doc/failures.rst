@@ -218,7 +218,60 @@ schematic at tt unless a corner is named.
    0.5 V/us from a 250 nA tail. Fix for now: the first cut, which drives
    RST to VDD in the hard reset, is back in the column, loaded with the
    6000-finger replica. The second cut stays in the history; a high level
-   set from VDD, not from B, is its next step.
+   set from VDD, not from B, is its next step (sections 1.32 to 1.39).
+
+1.32 Ramp block bench lighter than the loop core
+   The third cut was first sized on the block bench, whose RAMP carried
+   no wiring, while the drawn core adds 1.25 pF of RAMP wiring and draws
+   about 13 % less IBRAMP. The window then ran about 0.6 times as fast in
+   the loop core, and the noise bench read edges of 6.84 us and 1.29 us.
+   The block bench now carries the drawn wiring (0.91 pF to VSS, 0.34 pF
+   to REF), and the legs were sized on loop-core transients.
+
+1.33 Replica charge released at the top of the ramp
+   With RST at VDD through the whole hard reset and one fast top segment,
+   the replica released 3 pC (tt) to 5 pC (ff_hot) as the ramp started,
+   B was still 70 to 130 mV low when the window began, and the 1 us
+   estimate fell to 3.0 to 3.6 dB. The hard reset now has two phases: RST
+   at VDD, so that M1 and the replica are fully on whatever B holds, and
+   then, from a timer, RST lowered to the window's top plus about 0.1 V
+   (B + 0.9 to 1.15 V), so the charge leaves inside the reset, where the
+   loop has time to return it.
+
+1.34 Fast pull-down stopped by a comparator
+   A 20 kOhm pull-down stopped by a comparator fell at 15 to 20 V/us, and
+   the comparator's 20 ns delay overshot the window's top by 0.3 V, into
+   the window. It was dropped.
+
+1.35 Source-switched fast leg
+   Closing the fast leg's source switch kicked its own mirror diode by
+   0.19 V, so the leg gained speed over 50 ns. It was dropped.
+
+1.36 Window comparators enabled only in the ramp
+   Enabled at the start of the ramp, the window comparators woke after
+   75 ns and the window was skipped. They run through the reset, as in
+   the second cut.
+
+1.37 Second-phase level from a resistor tap
+   The follower's gate was first taken from a tap below the window's
+   bottom. Its source-gate drop falls with temperature while the tap's
+   drop rises, so the level ran from B + 1.42 V at ss_cold to B + 0.52 V at
+   ff_hot, below the window's top. The gate is now the window's top
+   shifted by a matched PMOS diode, for 0.05 to 0.2 V above it.
+
+1.38 Hold source too weak
+   With a hold source only 0.3 uA above the legs, the 6 us mode settled
+   60 mV below the window's top and, after a cold start, RST rose from the
+   floor at 0.035 V/us. The source is now about 1 uA above the legs in
+   both modes. A floor (a second PMOS in series) stops the follower at 1.7
+   to 2.1 V whatever REF reads, so with B at 0 V after power-up M1 and the
+   replica are still on.
+
+1.39 Ramp generator power
+   The third cut draws 24.6 uW (1 us) and 14.0 uW (6 us) at tt on its block
+   bench, over the plan's 20 and 10 uW, because charging the drawn RST
+   line (about 8.6 pF, where the plan has 7 pF) to VDD every row costs
+   about 19 uW at 1 us. The column's power row is met. Open.
 
 2. Benches
 ==========

@@ -7,9 +7,11 @@ reset by column-level feedback reset: an OTA compares the column line with VREF 
 through transmission gate K1 while the reset gate falls slowly, so that the reset noise frozen on FD lies
 below kT/C. The OTA's gain is scheduled by the ramp itself, through a replica of the pixel's reset
 transistor made of 6000 fingers of its own size in the OTA's output load, which returns to a held node B
-carrying the last reset level. The ramp generator, a current-starved driver with a two-ratio mirror, holds
-the reset gate at VDD during the hard reset and slows its fall in a window placed by gate-source stacks. The
-pin SPEED selects a 1 us or a 6 us falling edge. The OTA is enabled (OTAEN) only from the break after the signal sample to the
+carrying the last reset level. The ramp generator raises the reset gate to VDD at the start of the hard
+reset, then lowers it to just above its window (about B + 1 V, never below a floor set from VDD), so that the
+replica's channel charge leaves within the reset, and slows the fall through a window placed from B by six
+sensing fingers of M1's size, with a trip current for each speed. The pin SPEED selects a 1 us or a 6 us
+falling edge. The OTA is enabled (OTAEN) only from the break after the signal sample to the
 end of the ramp, and the sequencer runs a priming row (a 3 us hard reset, no samples) after RESET_N and at
 every frame start.
 
