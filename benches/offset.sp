@@ -64,12 +64,12 @@ VOTAEN   otaens  0  PWL(0 {vl} {t_k1f1} {vl} {t_k1f1+edge} 0
 xfix     vdd vddl 0 vref col vrd ramp ramp b ibramp k1s k2s sels otaens    fixture_core
 xgen     vdd vddl 0 ramp ibramp b rstcs slows offs                         fixture_ramp
 
-.option reltol=1e-4 vntol=1e-7 abstol=1e-13 gmin=1e-15 method=gear
+.option klu reltol=1e-4 vntol=1e-7 abstol=1e-13 gmin=1e-15 method=gear
 
 .control
 set num_threads=1
 save v(col) v(vref) v(b)
-tran 10n $&t_stop
+tran 20n $&t_stop
 meas tran col_read find v(col) at=$&t_read
 meas tran ref_read find v(vref) at=$&t_read
 meas tran b_read find v(b) at=$&t_read

@@ -353,16 +353,24 @@ schematic at tt unless a corner is named.
    1.0 V pin left a 600 mV transfer incomplete at ss_cold. Fix: the clamp
    sits at 3.0 V and the pin at 0.6 V.
 
-2.14 Offset bench maximum step
-   A 20 ns maximum step in the offset transient moved the reset level by
-   0.04 to 0.22 mV and was not taken. A 10 ns step halves the run and moves every sample's reset
-   level by about the same amount (0.006 to 0.033 mV at tt, 0.02 to
-   0.04 mV at ss_cold at 1 us), so the sigma moves by 0.003 mV (1 us) and
-   0.001 mV (6 us) at tt and 0.02 mV (0.2 %) at ss_cold. It is taken. A
-   relative tolerance of 1e-3 moved the ss_cold levels by 3 to 12 mV and
-   is not. The bench's own 1e-4 is not converged to that degree at ss_cold
-   either: 5e-5 moves the same three 1 us samples by 0.08 to 0.40 mV, so
-   the ss_cold sigma carries about 0.2 mV of solver error.
+2.14 Offset bench maximum step and solver
+   A 20 ns maximum step in the offset transient, against a 2 ns one, moved
+   the reset level by 0.04 to 0.22 mV and was not taken at first. A 10 ns
+   step moved every sample's reset level by about the same amount (0.006
+   to 0.033 mV at tt, 0.02 to 0.04 mV at ss_cold at 1 us), so the sigma
+   moved by 0.003 mV (1 us) and 0.001 mV (6 us) at tt and 0.02 mV (0.2 %)
+   at ss_cold, and it was taken. A relative tolerance of 1e-3 moved the
+   ss_cold levels by 3 to 12 mV and was not. The bench's own 1e-4 is not
+   converged to that degree at ss_cold either: 5e-5 moves the same three
+   1 us samples by 0.08 to 0.40 mV, so the ss_cold sigma carries about
+   0.2 mV of solver error. In CI, 9 of the 60 ss_cold runs failed gmin and
+   source stepping and started from ngspice's transient fallback; the first
+   row's hard reset sets the state again, but the reset level of such a
+   sample moved by up to 0.5 mV once its operating point converged. KLU
+   converges two of those five checked and gives the same levels as Sparse
+   elsewhere, so the bench now runs on KLU with a 20 ns maximum step, which
+   against 10 ns moves the levels by 0.001 to 0.05 mV and runs 1.3 to 1.7
+   times faster.
 
 2.15 Photocharge for the 100 mV step
    The column bench's photocharge was found at the 1 us speed from a line
@@ -514,3 +522,25 @@ schematic unless the extracted core is named (estimates).
    at the hand-over without losing the schedule; a windowed edge whose
    hard-reset level is set from VDD (section 1.31) restores the 1 us
    figure of attempt 3.
+
+5. Offset and power rows
+========================
+
+Each attempt is listed with its figures (extracted core unless the
+schematic is named).
+
+5.1 Attempt 1
+   First cut on the schematic: offset sigma 6.21 mV at 1 us and 1.39 mV at
+   6 us at tt (3.78 and 2.32 mV at ss_cold, 5.85 and 1.34 mV at ff_hot),
+   power 272 uW (1 us) and 232 uW (6 us) at tt against 240 uW. The replica's
+   charge near the freeze set the 1 us spread (section 3.4), and the OTA ran
+   all row long.
+
+5.2 Attempt 2
+   Second cut of the loop (OTA enabled only from the break after SHS to the
+   end of the ramp, sample-holds at 2 uA) with the first-cut ramp
+   generator: power 153.9 uW (1 us) and 178.2 uW (6 us) at tt, which meets
+   the row; offset sigma 5.58 and 1.33 mV at tt, 10.3 and 7.6 mV at
+   ss_cold, 4.0 and 1.2 mV at ff_hot. The first-cut edge's top released the
+   replica's charge with the loop already slewing, and the reset level sat
+   97 mV (1 us) and 44 mV (6 us) below VREF at tt.
