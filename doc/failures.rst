@@ -369,7 +369,8 @@ schematic at tt unless a corner is named.
    sample moved by up to 0.5 mV once its operating point converged. KLU
    converges two of those five checked and gives the same levels as Sparse
    elsewhere, so the bench now runs on KLU with a 20 ns maximum step, which
-   against 10 ns moves the levels by 0.001 to 0.05 mV and runs 1.3 to 1.7
+   against 10 ns moves the levels by 0.001 to 0.08 mV (the sigma at tt by
+   0.01 mV or less) and runs 1.3 to 1.7
    times faster.
 
 2.15 Photocharge for the 100 mV step
