@@ -363,15 +363,17 @@ schematic at tt unless a corner is named.
    ss_cold levels by 3 to 12 mV and was not. The bench's own 1e-4 is not
    converged to that degree at ss_cold either: 5e-5 moves the same three
    1 us samples by 0.08 to 0.40 mV, so the ss_cold sigma carries about
-   0.2 mV of solver error. In CI, 9 of the 60 ss_cold runs failed gmin and
+   0.2 mV of solver error. In a CI run on Sparse, 9 of the 60 ss_cold runs failed gmin and
    source stepping and started from ngspice's transient fallback; the first
    row's hard reset sets the state again, but the reset level of such a
    sample moved by up to 0.5 mV once its operating point converged. KLU
-   converges two of those five checked and gives the same levels as Sparse
-   elsewhere, so the bench now runs on KLU with a 20 ns maximum step, which
-   against 10 ns moves the levels by 0.001 to 0.08 mV (the sigma at tt by
-   0.01 mV or less) and runs 1.3 to 1.7
-   times faster.
+   gives the same levels as Sparse where both converge and runs 1.3 to 1.7
+   times faster with a 20 ns maximum step, which against 10 ns moves the
+   levels by 0.001 to 0.08 mV (the sigma at tt by 0.01 mV or less), so the
+   bench now runs that way (but see 2.17). KLU does not cure the fallback: in the final CI
+   run 14 of the 60 ss_cold runs (samples 9, 14, 19, 21, 27, 28 and 29 at
+   both speeds) still start from it, and the ss_cold sigma is read with
+   them. Open.
 
 2.15 Photocharge for the 100 mV step
    The column bench's photocharge was found at the 1 us speed from a line
@@ -404,6 +406,17 @@ schematic at tt unless a corner is named.
    40 mV steps to its end and then 10 mV steps on both sides of its worst
    point; at tt all four margins were the same to 0.01 degree in 88 s
    instead of 5.5 minutes. The offset bench's step is in section 2.14.
+
+2.17 Offset bench on KLU aborts on the schematic
+   Run on the schematic netlist (signoff sim ... offset --schematic), the
+   offset deck on KLU stopped at the first hard-reset edge (1.001 us) with
+   a time step too small at the photodiode model's clamp diode, so most
+   runs printed no reset level. The same deck on Sparse runs there (for
+   example -29.57 mV for the first 6 us sample at tt, at 10 and 20 ns).
+   On the extracted core every one of the 180 runs in CI ended. Open. A
+   likely cause, not checked, is that the schematic's PD node carries only
+   the model's 0.1 fF empty-well capacitance, where the drawn one adds
+   0.2 fF of wiring.
 
 3. Loop
 =======
@@ -502,15 +515,27 @@ schematic unless the extracted core is named (estimates).
 4.3 Attempt 3
    Second cut of the loop: OTA at 46 uA while enabled (gm 346 uS, gain
    10.4, the most the phase margin at ff_hot allows with 6000 replica
-   fingers, section 1.15), sample-holds at 2 uA, and the windowed ramp
-   generator (sections 1.19 to 1.28). The noise bench now floors M1's
-   contribution at 4kT g_ds, because the kit gives 0.56 to 0.60 of it even
-   at tt near VDS = 0; the floor costs about 3 dB at 6 us. Estimates at tt
-   on the extracted core: 7.37 dB (10.68 dB on the kit's noise alone) at
-   6 us and 5.91 dB (6.76) at 1 us; on the schematic 6.74 and 4.86 dB. The
-   windowed ramp then had to be withdrawn from the column (section 1.31),
-   and the figures with the first cut's edge in the column stand in the
-   README and in signoff/pending. The 6 us row is short on both edges. The
+   fingers, section 1.15), sample-holds at 2 uA, and a windowed ramp
+   generator. The noise bench floors M1's contribution at 4kT g_ds,
+   because the kit gives 0.56 to 0.60 of it even at tt near VDS = 0; the
+   floor costs about 3 dB at 6 us. The windowed second cut of the ramp
+   generator locked the column up (section 1.31), and its third cut
+   (sections 1.32 to 1.39) is in the column. Estimates on the extracted
+   core in the final CI run, floored (kit's M1 noise alone in brackets):
+
+   ========  ================  ================
+   Corner    6 us edge         1 us edge
+   ========  ================  ================
+   tt        7.13 dB (10.24)   5.21 dB (6.24)
+   ss_cold   4.61 dB (7.63)    2.76 dB (5.01)
+   ff_hot    7.74 dB (10.43)   5.04 dB (5.91)
+   ========  ================  ================
+
+   The 1 us row is met at tt and ff_hot and missed at ss_cold; the 6 us row
+   is missed at every corner. With M1 shifted by +2 sigma against the
+   sensing fingers the 1 us figure falls to 3.35 (tt), 0.71 (ss_cold) and
+   3.48 dB (ff_hot). With the first-cut ramp generator the same loop gave
+   5.39, 2.18 and 6.28 dB at 6 us and 1.13, 0.25 and 1.94 dB at 1 us. The
    model (model/loop.py, calibrated to the stability bench within 3.1
    degrees at tt) gives 8.0 to 8.6 dB at 6 us for this loop with a 0.35 V
    window, so gain is the limit: each unit of gain costs about 1.2 degrees
@@ -518,11 +543,10 @@ schematic unless the extracted core is named (estimates).
    55 degrees or less at ff_hot.
 
 4.4 Remaining route
-   The analysis points at the gain the phase margin allows and at M1's
-   own noise. A higher gain needs a second zero or a lower replica ratio
-   at the hand-over without losing the schedule; a windowed edge whose
-   hard-reset level is set from VDD (section 1.31) restores the 1 us
-   figure of attempt 3.
+   The analysis points at the gain the phase margin allows, at M1's own
+   noise, and at ss_cold, where the 6 us estimate on the kit's M1 noise is
+   7.6 dB and the floor takes 3 dB more. A higher gain needs a second zero
+   or a lower replica ratio at the hand-over without losing the schedule.
 
 5. Offset and power rows
 ========================
@@ -545,3 +569,15 @@ schematic is named).
    ss_cold, 4.0 and 1.2 mV at ff_hot. The first-cut edge's top released the
    replica's charge with the loop already slewing, and the reset level sat
    97 mV (1 us) and 44 mV (6 us) below VREF at tt.
+
+5.3 Attempt 3
+   Third-cut ramp generator in the column, whose two-phase hard reset
+   releases the replica's charge inside the reset. Final CI run, 30
+   samples: sigma 4.37 and 1.21 mV at tt (1 us and 6 us), 8.78 and
+   8.25 mV at ss_cold, 2.65 and 1.08 mV at ff_hot; the reset level sits
+   53.6 and 38.4 mV below VREF at tt. Power 153.9 uW (1 us) and 177.1 uW
+   (6 us) at tt, within the row. The 6 us figures are within 2 mV at tt
+   and ff_hot; at ss_cold both speeds spread by about 8 mV, with the loop at
+   its slowest and with two samples 25 to 30 mV from the rest, and 14 of
+   those runs start from ngspice's transient fallback (section 2.14).
+

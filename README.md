@@ -42,59 +42,88 @@ drawn by layout/loopcore.py (layout/loopcore.png) and signed off on its own (sig
 ## 2 Results
 
 The figures below come from `.ci/run` on a clean clone with an empty HOME on 2026-12-21 (`signoff run
-signoff/loopcore.toml`, then `signoff run signoff/alpine_hush.toml`, whose build/signoff/NAME/spec/values.csv
-holds every corner's value), and the column rows from `signoff sim signoff/alpine_hush.toml column` on the same
-tree. The column's photocharge was found at the 1 us speed, and two of its 100 mV runs land outside the
-bench's 5 % step check, so those runs print no settle or power figure. That run had not finished when this was written, so a figure marked "not read" was not yet printed. The loop core is drawn, so every bench of the
-column's configuration simulates its extraction with equal fingers merged (build/extracted); blocks outside
-it are schematics with estimated wire loads. Noise figures are estimates from .noise at operating points
-along the ramp, integrated by model/tracking.py with M1's noise floored at 4kT g_ds. The table lists every
-locked row with its limit and its figure at each corner.
+signoff/loopcore.toml` beside `signoff run signoff/alpine_hush.toml`; build/signoff/NAME/spec/values.csv holds
+every corner's value). The loop core is drawn, so every bench of the column's configuration simulates its
+extraction with equal fingers merged (build/extracted, 739 wiring capacitors); values.csv labels those runs
+"schematic" because the blocks outside the core are schematics. Noise figures are estimates from .noise at
+operating points along the ramp, integrated by model/tracking.py with M1's noise floored at 4kT g_ds. The
+table lists every locked row with its limit and its figure at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 | --- | --- | --- | --- | --- | --- | --- |
-| noise_reduction_6us (estimate) | 9 dB or more | 5.39 dB | 2.18 dB | 6.28 dB | extracted, first-cut ramp | pending; the bench also fails its 6 us edge check (6.11 to 6.31 us) |
-| noise_reduction_1us (estimate) | 4 dB or more | 1.13 dB | 0.25 dB | 1.94 dB | extracted, first-cut ramp | pending |
-| noise_reduction_6us_stretch (estimate) | 15 dB or more, tt | 5.39 dB | | | extracted | stretch, missed |
-| offset_sigma, 30 samples, 1 us / 6 us | 2 mV or less | 5.58 / 1.33 mV | 10.3 / 7.6 mV | 4.0 / 1.2 mV | extracted | pending |
-| offset_sigma_stretch | 1 mV or less, tt | 5.58 mV | | | extracted | stretch, missed |
-| phase_margin | 55 degrees or more | 67.1 | 92.2 | 62.43 | extracted | met (same bench and extraction as the row below) |
-| phase_margin_drawn (loop core) | 55 degrees or more | 67.1 | 92.2 | 62.43 | extracted | met |
-| bias_startup | 10 us or less | -40.8 us at 1 ms (bias final before 90 % of the supply) | not read | not read | schematic | met in the first cut, bench unchanged but for the sign |
-| column_function_tt | 1000 ns or less, tt | 252 to 367 ns (1 us), 323 ns (6 us, 600 mV) | | | extracted core | pending: the 6 us, 100 mV run's FD step is 122 mV |
-| settle | 1000 ns or less | 252 to 367 ns | 307 to 455 ns | 245 ns (1 us, 600 mV) | extracted core | pending: two 100 mV runs miss the 5 % FD step |
-| power, 1 us / 6 us | 240 uW or less, tt | 153.9 / 178.2 uW | | | extracted core | pending: one tt run prints no figure |
+| noise_reduction_6us (estimate) | 9 dB or more | 7.13 dB | 4.61 dB | 7.74 dB | extracted core | pending |
+| noise_reduction_1us (estimate) | 4 dB or more | 5.21 dB | 2.76 dB | 5.04 dB | extracted core | pending (ss_cold) |
+| noise_reduction_6us_stretch (estimate) | 15 dB or more, tt | 7.13 dB | | | extracted core | stretch, missed |
+| offset_sigma, 30 samples, 1 us / 6 us | 2 mV or less | 4.37 / 1.21 mV | 8.78 / 8.25 mV | 2.65 / 1.08 mV | extracted core | pending |
+| offset_sigma_stretch | 1 mV or less, tt | 4.37 / 1.21 mV | | | extracted core | stretch, missed |
+| phase_margin | 55 degrees or more | 67.10 | 92.20 | 62.43 | extracted core | met |
+| phase_margin_drawn (loop core) | 55 degrees or more | 67.1 | 92.2 | 62.43 | extracted core | met |
+| bias_startup, 1 us / 1 ms supply ramp | 10 us or less | 0.25 / -40.8 us | 0.27 / -23.7 us | 0.23 / -48.0 us | schematic | met |
+| column_function_tt | 1000 ns or less, tt | 268 to 332 ns | | | extracted core | met |
+| settle | 1000 ns or less | 268 to 332 ns | 319 to 456 ns | 252 to 262 ns | extracted core | met |
+| power, 1 us / 6 us | 240 uW or less, tt | 154.0 / 177.1 uW | | | extracted core | met |
 | model_agreement | 1.5 dB or less | not built | | | | pending |
 | sequencer_bench, sequencer_reset | 0 | not built | | | | pending |
 | sequencer_setup_slack, hold_slack, route | 0 or better | not built | | | | pending |
 
-The schematic and the extracted core side by side at tt, from single-bench runs while designing (`signoff
-sim`), are below. The noise figures in this table were made with the windowed ramp generator, which was
-then withdrawn from the column (doc/failures.rst 1.31).
+A negative start-up delay means the bias is final before the supply reaches 90 %. Each column run makes its
+FD step within 5 % of 100 mV or 600 mV (99.4 to 100.0 mV and 600.0 to 600.7 mV) and reads the settling band
+as 0.1 % of that step times the follower gain of the same run. The power by block at tt, from the same
+runs, is given below.
+
+| Block | 1 us edge | 6 us edge |
+| --- | --- | --- |
+| loop core (pixel, OTA, K1, K2, column load) | 103.2 uW | 141.6 uW |
+| ramp generator | 26.5 uW | 14.7 uW |
+| sample-holds | 17.9 uW | 17.9 uW |
+| level shifters | 6.3 uW | 2.8 uW |
+| 1.8 V logic pins | 0.07 uW | 0.03 uW |
+
+The mean reset level sits 53.6 mV (1 us) and 38.4 mV (6 us) below VREF at tt, 41.4 and 20.1 mV at
+ss_cold and 60.8 and 48.6 mV at ff_hot (offset bench, same run). The noise and stability benches also
+print their figures with M1 shifted against the replica and the sensing fingers; the worst are below.
+
+| Figure, extracted core | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| phase margin at -1 / -2 / +2 sigma of M1 | 61.11 / 53.30 / 63.78 | 90.71 / 85.49 / 79.48 | 57.20 / 50.72 / 61.59 |
+| noise 1 us at -2 / +2 sigma (estimate) | 5.70 / 3.35 dB | 3.93 / 0.71 dB | 6.10 / 3.48 dB |
+| noise 6 us at -2 / +2 sigma (estimate) | 7.11 / 7.04 dB | 4.62 / 3.31 dB | 7.75 / 7.75 dB |
+| noise on the kit's M1 noise alone, 6 us / 1 us (estimate) | 10.24 / 6.24 dB | 7.63 / 5.01 dB | 10.43 / 5.91 dB |
+
+The schematic and the extracted core side by side at tt are below. The schematic figures come from
+single-bench runs (`signoff sim ... --corner tt --schematic`) on the same tree as the CI run.
 
 | Figure at tt | Schematic | Extracted |
 | --- | --- | --- |
-| phase margin, nominal / -1 / -2 / +2 sigma of M1 | 66.67 / 60.41 / 52.16 / 64.44 degrees | 65.92 / 59.70 / 51.69 / 63.02 degrees |
-| noise 6 us, floored / kit only (windowed ramp, estimate) | 6.74 / 9.72 dB | 7.37 / 10.68 dB |
-| noise 1 us, floored / kit only (windowed ramp, estimate) | 4.86 / 5.83 dB | 5.91 / 6.76 dB |
-| C_FD | 5.17 fF | 5.77 fF |
+| phase margin, nominal / -1 / -2 / +2 sigma of M1 | 68.15 / 62.18 / 54.16 / 65.35 degrees | 67.10 / 61.11 / 53.30 / 63.78 degrees |
+| noise 6 us / 1 us, floored (estimate) | 6.60 / 4.35 dB | 7.13 / 5.21 dB |
+| offset sigma 1 us / 6 us, 30 samples | not made (below) | 4.37 / 1.21 mV |
+
+The offset bench runs on KLU, which on the schematic aborts at the first hard-reset edge with a time step too
+small at the photodiode model's clamp; Sparse runs the same deck there (-29.57 mV for the first 6 us sample).
+The schematic's offset sigma was therefore not made (doc/failures.rst 2.17).
 
 The loop core measures 365.5 x 129.0 um (47,148 um2), about three times the plan's figure, because its
 device rows and channels take 35,000 um2 beside the 16,000 um2 hold capacitor. DRC (KLayout and Magic) and
 LVS (Magic and netgen) are clean, and the planted layout fault (FD's contact to the follower's gate left out)
-is caught by LVS. Per-block power and the mean reset offset are printed by the column and offset benches.
-The mean reset level sits 97 mV (1 us) and 44 mV (6 us) below VREF at tt, from the replica's charge at the
-top of the first-cut edge. At the crossings outside CI every block works, but the OTA's mirror node misses
-OUT's level at fs and at ss with low passives (doc/crossings.rst).
+is caught by LVS. At the crossings outside CI every block works on its own bench, but the OTA's mirror node
+misses OUT's level at fs and at ss with low passives, and the ramp generator's 1 us edge at ff, 85 C with high
+passives is 0.93 us on its bench and would be about 1.05 to 1.09 us in the loop core (doc/crossings.rst).
 
-The loop model (model/loop.py) now carries the OTA's inner pole, fitted to the OTA block bench (a single
-pole at 7.3 MHz reproduces -132.6 degrees at its 8.97 MHz unity gain). At the second cut's measured point it
-reads 68.7 degrees at tt against the stability bench's 65.6 on the schematic. Without that pole it read
-78.4, which is why it read 5 to 10 degrees high on the first cut.
+The loop model (model/loop.py) carries the OTA's inner pole, fitted to the OTA block bench (a single pole at
+7.3 MHz reproduces -132.6 degrees at its 8.97 MHz unity gain). At the second cut's measured point it reads
+68.7 degrees at tt against the stability bench's 65.6 on the schematic; without that pole it read 78.4,
+which is why it read 5 to 10 degrees high on the first cut. It reads the 1 us reduction low because it takes
+a straight edge from VDD; with the generator's slope at the freeze it comes within 0.3 dB of the estimate
+(doc/failures.rst 3.8).
 
-CI took more than the 30 minutes aimed at (the run was still going at the 29th minute of its column and offset benches when this was written) on 8 cores, against the 30 minutes aimed at: the column bench's 12 transients (9 to 16
-minutes each), the offset bench's 180 transients (35 to 75 s each) and the noise bench (15 to 17 minutes a
-corner) take most of it. On a 2-core machine it would exceed CI's two hours.
+The CI run took 1562 s (26 minutes) on 8 cores from the start of `.ci/run`, of which `make ci` took 1561 s:
+about 2 minutes for the tests, the sequencer build, the layout and its extraction, and 24 minutes for the
+column's sign-off (noise 6 to 7 minutes a corner, running beside the offset bench's 180 runs for 13
+minutes, then the column's 12 runs for about 13 minutes). The drawn core's sign-off runs beside it. Each cut
+that brought CI there from 53 minutes was checked at tt against the figure it moves (doc/failures.rst 2.14
+and 2.16): settling by 0.5 ns or less, the offset sigma by 0.01 mV or less, noise by 0.002 dB or less and
+the phase margins not at all.
 
 ## 3 Use
 
@@ -104,7 +133,7 @@ an import fails, so both run on a fresh machine with an empty HOME.
 | Command | What it does | Time on 8 cores |
 | --- | --- | --- |
 | `make test` | the Python tests of the loop model, the estimator, the bench readers and the finger merge | about 80 s (40 s of it the venv) |
-| `make column-tt` | whole column with the sequencer through d_cosim at tt, both speeds and both steps, on the loop core's extraction (made first if missing) | about 15 min |
+| `make column-tt` | whole column with the sequencer through d_cosim at tt, both speeds and both steps, on the loop core's extraction (made first if missing) | about 7 min |
 
 The test command of the project is `make ci`, which `.ci/run` calls after installing what is missing (apt
 packages, the venv, KLayout's Python module). It builds the sequencer for d_cosim, runs the tests, draws
