@@ -18,7 +18,9 @@
 4. The variance is tracked along the edge (model/tracking.py) up to the
    first step where FD's relaxation time is 50 times the edge time left,
    and compared with kT/C_FD, C_FD measured at FD with M1 off. Steps are
-   run in batches and stop there.
+   run in batches and stop there: first every 50 mV for the relaxation
+   time alone, then every 10 mV with .noise over the stretch of the edge
+   whose variance the frozen one still remembers to within exp(-8).
 5. The whole estimate is repeated with M1's threshold shifted by -2 and +2
    sigma against the OTA's replica and the ramp generator's sensing fingers,
    by raising or lowering M1's gate against RAMP.
@@ -325,7 +327,7 @@ def edge_time(time, ramp, vdd, t_start):
 # quasi-static steps
 # ---------------------------------------------------------------------------
 class Runner:
-    """Batches of .op/.ac (and .noise) steps on the grid of RST levels.
+    """Batches of .ac (and .noise) steps on the grid of RST levels.
 
     Every step run gets the next index, so a level run twice (coarse, then
     with noise) keeps two sets of files.
