@@ -32,22 +32,14 @@ column: whole column with the sequencer, two pixels in one frame
 * ---------------------------------------------------------------------------
 * photocharge
 * ---------------------------------------------------------------------------
-* Charge that moves FD by {step_mv} at each corner and speed. Each value is
-* the charge of the run before it less its FD step error times that
-* corner's charge per mV between the 100 and 600 mV steps (7.04, 6.71 and
-* 6.08 fC/V). The corner is told by its supply (3.0 V ss_cold, 3.3 V tt,
-* 3.6 V ff_hot). The light lands in the knee of the photodiode model, where
-* the empty well's own charge and FD's reset level of each speed both
-* count, so one charge cannot serve both speeds.
-.param q_cold_1us = {step_mv > 300 ? 4.611f : 1.085f}
-.param q_cold_6us = {step_mv > 300 ? 4.628f : 1.098f}
-.param q_typ_1us  = {step_mv > 300 ? 4.702f : 1.324f}
-.param q_typ_6us  = {step_mv > 300 ? 4.688f : 1.321f}
-.param q_hot_1us  = {step_mv > 300 ? 4.690f : 1.530f}
-.param q_hot_6us  = {step_mv > 300 ? 4.679f : 1.523f}
-.param q_cold     = {speed > 0.5 ? q_cold_6us : q_cold_1us}
-.param q_typ      = {speed > 0.5 ? q_typ_6us : q_typ_1us}
-.param q_hot      = {speed > 0.5 ? q_hot_6us : q_hot_1us}
+* Charge that moves FD by {step_mv} at each corner, fitted on this bench
+* from the FD steps of the previous charges and that corner's charge per mV
+* between the 100 and 600 mV steps (7.04, 6.71 and 6.08 fC/V). The two
+* speeds' fits differ by 1.2 % or less, so one charge serves both. The
+* corner is told by its supply (3.0 V ss_cold, 3.3 V tt, 3.6 V ff_hot).
+.param q_cold     = {step_mv > 300 ? 4.620f : 1.092f}
+.param q_typ      = {step_mv > 300 ? 4.695f : 1.323f}
+.param q_hot      = {step_mv > 300 ? 4.685f : 1.527f}
 .param qphoto     = {vdd < 3.15 ? q_cold : (vdd < 3.45 ? q_typ : q_hot)}
 .param t_light    = 200n
 .param iphoto     = {qphoto / t_light}

@@ -70,16 +70,19 @@ set wr_vecnames
 .end
 """
 
+# one quasi-static point at the RST level in {value}
+STEP = """  alter vramp dc = {value}
+  ac dec {ppd} {fstart} {fstop}
+  let gain = v(col) / v(vref)
+  wrdata ac_$&index gain
+  echo "step $&index {value}" >> steps.txt"""
+
 # down from VDD until the loop gain has stayed under unity for a few steps
 COARSE = """let level = {vdd}
 let index = 0
 let below = 0
 while level > {floor}
-  alter vramp dc = level
-  ac dec {ppd} {fstart} {fstop}
-  let gain = v(col) / v(vref)
-  wrdata ac_$&index gain
-  echo "step $&index $&level" >> steps.txt
+{step}
   let loop = gain / (1 - gain)
   let band = real(frequency) ge {fmin}
   let peak = vecmax(mag(loop) * band)
@@ -92,18 +95,14 @@ while level > {floor}
     echo "below unity" >> steps.txt
     break
   end
-  let level = level - {step}
+  let level = level - {decrement}
   let index = index + 1
 end"""
 
 # listed levels
 FINE = """let index = 0
 foreach level {levels}
-  alter vramp dc = $level
-  ac dec {ppd} {fstart} {fstop}
-  let gain = v(col) / v(vref)
-  wrdata ac_$&index gain
-  echo "step $&index $level" >> steps.txt
+{step}
   let index = index + 1
 end"""
 
@@ -117,10 +116,12 @@ def run_sweep(folder, shift, levels=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
     common = dict(ppd=POINTS_PER_DECADE, fstart=F_START, fstop=F_STOP)
     if levels is None:
-        sweep = COARSE.format(vdd=vdd, floor=FLOOR_V, step=COARSE_STEP_V, fmin=F_MIN_CROSSING,
-                              below_steps=BELOW_STEPS, **common)
+        sweep = COARSE.format(vdd=vdd, floor=FLOOR_V, decrement=COARSE_STEP_V,
+                              fmin=F_MIN_CROSSING, below_steps=BELOW_STEPS,
+                              step=STEP.format(value="$&level", **common))
     else:
-        sweep = FINE.format(levels=" ".join(f"{level:.4f}" for level in levels), **common)
+        sweep = FINE.format(levels=" ".join(f"{level:.4f}" for level in levels),
+                            step=STEP.format(value="$level", **common))
     deck = DECK.format(
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
         root=os.getcwd(), vdd=vdd, vdd_logic=float(os.environ["SIGNOFF_VDD_LOGIC"]),
@@ -178,6 +179,14 @@ def read_sweep(folder):
     return sweep
 
 
+def lower(worst, level, hits):
+    """worst, or the lowest of these crossings at this level if it is lower."""
+    for f_c, margin in hits:
+        if margin < worst[0]:
+            worst = (margin, f_c, level)
+    return worst
+
+
 def worst_margin(sweep):
     """Worst margin from the top of the ramp until the loop gain stays under unity.
 
@@ -190,9 +199,7 @@ def worst_margin(sweep):
     for level, freq, closed in sweep:
         loop = closed / (1 - closed)
         hits = unity_crossings(freq, loop)
-        for f_c, margin in hits:
-            if margin < worst[0]:
-                worst = (margin, f_c, level)
+        worst = lower(worst, level, hits)
         if not hits and np.max(np.abs(loop[freq >= F_MIN_CROSSING])) < 1:
             ended = True
             break
@@ -207,9 +214,7 @@ def refined_margin(coarse, fine):
     """Worst margin of the coarse sweep, or of the fine points around it if lower."""
     worst = worst_margin(coarse)
     for level, freq, closed in fine:
-        for f_c, margin in unity_crossings(freq, closed / (1 - closed)):
-            if margin < worst[0]:
-                worst = (margin, f_c, level)
+        worst = lower(worst, level, unity_crossings(freq, closed / (1 - closed)))
     return worst
 
 

@@ -381,10 +381,13 @@ schematic at tt unless a corner is named.
    lies in the knee where the light first brings the empty well down to
    its pin, and FD's reset level differs between the speeds, so the 100 mV
    runs made 122.2 mV at tt and 113.5 mV at ff_hot at the 6 us speed and
-   108.6 mV at ff_hot at the 1 us speed, outside the bench's 5 %. Fix: a
-   charge for each corner and speed, each the charge of the previous run
-   less its step error times that corner's charge per mV between the two
-   steps. At tt the four runs now make 101.2, 601.3, 99.9 and 601.7 mV.
+   108.6 mV at ff_hot at the 1 us speed, outside the bench's 5 %. Fix: the
+   charge is refitted from the previous run's FD step error times that
+   corner's charge per mV between the two steps. With the first-cut ramp
+   generator the two speeds needed charges of their own. With the third
+   cut, whose hard reset ends at nearly the same FD level at both speeds,
+   their fits differ by 1.2 % or less, and one charge a corner serves both
+   again.
 
 2.16 CI time
    CI took 53 minutes on 8 cores, most of it in the column bench, whose

@@ -538,6 +538,22 @@ def _mean_rate(rate_a, rate_b):
     return 0.5 * (rate_a + rate_b)
 
 
+def _interval_decays(name, times, tau):
+    """2 dt / tau of each interval, with the log-mean rate of its ends."""
+    times = np.asarray(times, dtype=float)
+    tau = np.asarray(tau, dtype=float)
+    if times.ndim != 1 or len(times) < 1 or times.shape != tau.shape:
+        raise NoiseInputError(f"{name} needs times and tau of one length")
+    if not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+        raise NoiseInputError(f"{name} needs finite, rising times")
+    if np.any(np.isnan(tau)) or np.any(tau < 0):
+        raise NoiseInputError(f"{name} got a negative or nan relaxation time")
+    with np.errstate(divide="ignore"):
+        rates = 1.0 / tau
+    return np.array([2.0 * _mean_rate(float(rates[k]), float(rates[k + 1])) * (times[k + 1] - times[k])
+                     for k in range(len(times) - 1)])
+
+
 def track(times, s2, tau, v0=None) -> float:
     """FD variance at the last operating point, tracked from the first.
 
@@ -549,28 +565,19 @@ def track(times, s2, tau, v0=None) -> float:
     of the rates instead (inf, M1 off, is allowed).  The start is v0, or s2 at
     the top of the edge.
     """
-    times = np.asarray(times, dtype=float)
     s2 = np.asarray(s2, dtype=float)
-    tau = np.asarray(tau, dtype=float)
-    if times.ndim != 1 or len(times) < 1 or times.shape != s2.shape or times.shape != tau.shape:
+    if s2.ndim != 1 or np.shape(times) != s2.shape:
         raise NoiseInputError("track needs times, s2 and tau of one length")
-    if not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
-        raise NoiseInputError("track needs finite, rising times")
+    decays = _interval_decays("track", times, tau)
     if not np.all(np.isfinite(s2)) or np.any(s2 < 0):
         raise NoiseInputError("track got a negative or nan stationary variance")
-    if np.any(np.isnan(tau)) or np.any(tau < 0):
-        raise NoiseInputError("track got a negative or nan relaxation time")
     v = float(s2[0]) if v0 is None else float(v0)
     if not math.isfinite(v) or v < 0:
         raise NoiseInputError("track got a negative or nan starting variance")
 
-    with np.errstate(divide="ignore"):
-        rates = 1.0 / tau
-    for k in range(len(times) - 1):
+    for k, decay in enumerate(decays):
         target = 0.5 * (s2[k] + s2[k + 1])
-        rate = _mean_rate(float(rates[k]), float(rates[k + 1]))
-        decay = math.exp(-2.0 * rate * (times[k + 1] - times[k]))
-        v = target + (v - target) * decay
+        v = target + (v - target) * math.exp(-decay)
     return v
 
 
@@ -582,23 +589,14 @@ def memory_start(times, tau, depth) -> int:
     that starts there from the stationary variance differs from one started
     earlier by at most exp(-depth) of the starting error.
     """
-    times = np.asarray(times, dtype=float)
-    tau = np.asarray(tau, dtype=float)
-    if times.ndim != 1 or len(times) < 1 or times.shape != tau.shape:
-        raise NoiseInputError("memory_start needs times and tau of one length")
-    if not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
-        raise NoiseInputError("memory_start needs finite, rising times")
-    if np.any(np.isnan(tau)) or np.any(tau < 0):
-        raise NoiseInputError("memory_start got a negative or nan relaxation time")
     if not depth > 0:
         raise NoiseInputError("memory_start needs a positive depth")
-    with np.errstate(divide="ignore"):
-        rates = 1.0 / tau
-    decay = 0.0
-    for k in range(len(times) - 1, 0, -1):
-        decay += 2.0 * _mean_rate(float(rates[k - 1]), float(rates[k])) * (times[k] - times[k - 1])
-        if decay >= depth:
-            return k - 1
+    decays = _interval_decays("memory_start", times, tau)
+    total = 0.0
+    for k in range(len(decays) - 1, -1, -1):
+        total += decays[k]
+        if total >= depth:
+            return k
     return 0
 
 
