@@ -59,15 +59,15 @@ table lists every locked row with its limit and its figure at each corner.
 | phase_margin | 55 degrees or more | 67.10 | 92.20 | 62.43 | extracted core | met |
 | phase_margin_drawn (loop core) | 55 degrees or more | 67.1 | 92.2 | 62.43 | extracted core | met |
 | bias_startup, 1 us / 1 ms supply ramp | 10 us or less | 0.25 / -40.8 us | 0.27 / -23.7 us | 0.23 / -48.0 us | schematic | met |
-| column_function_tt | 1000 ns or less, tt | 268 to 332 ns | | | extracted core | met |
-| settle | 1000 ns or less | 268 to 332 ns | 319 to 456 ns | 252 to 262 ns | extracted core | met |
+| column_function_tt | 1000 ns or less, tt | 268 to 333 ns | | | extracted core | met |
+| settle | 1000 ns or less | 268 to 333 ns | 319 to 456 ns | 251 to 263 ns | extracted core | met |
 | power, 1 us / 6 us | 240 uW or less, tt | 154.0 / 177.1 uW | | | extracted core | met |
 | model_agreement | 1.5 dB or less | not built | | | | pending |
 | sequencer_bench, sequencer_reset | 0 | not built | | | | pending |
 | sequencer_setup_slack, hold_slack, route | 0 or better | not built | | | | pending |
 
 A negative start-up delay means the bias is final before the supply reaches 90 %. Each column run makes its
-FD step within 5 % of 100 mV or 600 mV (99.4 to 100.0 mV and 600.0 to 600.7 mV) and reads the settling band
+FD step within 5 % of 100 mV or 600 mV (99.2 to 101.0 mV and 598.9 to 601.3 mV, one charge a corner for both speeds) and reads the settling band
 as 0.1 % of that step times the follower gain of the same run. The power by block at tt, from the same
 runs, is given below.
 
@@ -117,10 +117,10 @@ which is why it read 5 to 10 degrees high on the first cut. It reads the 1 us re
 a straight edge from VDD; with the generator's slope at the freeze it comes within 0.3 dB of the estimate
 (doc/failures.rst 3.8).
 
-The CI run took 1562 s (26 minutes) on 8 cores from the start of `.ci/run`, of which `make ci` took 1561 s:
-about 2 minutes for the tests, the sequencer build, the layout and its extraction, and 24 minutes for the
-column's sign-off (noise 6 to 7 minutes a corner, running beside the offset bench's 180 runs for 13
-minutes, then the column's 12 runs for about 13 minutes). The drawn core's sign-off runs beside it. Each cut
+The CI run took 1401 s (23 minutes) on 8 cores from the start of `.ci/run`, of which `make ci` took 1400 s:
+about 2 minutes for the tests, the sequencer build, the layout and its extraction, and 21 minutes for the
+column's sign-off (noise 6 to 7 minutes a corner, running beside the offset bench's 180 runs for 11
+minutes, then the column's 12 runs for about 11 minutes). The drawn core's sign-off runs beside it. Each cut
 that brought CI there from 53 minutes was checked at tt against the figure it moves (doc/failures.rst 2.14
 and 2.16): settling by 0.5 ns or less, the offset sigma by 0.01 mV or less, noise by 0.002 dB or less and
 the phase margins not at all.
