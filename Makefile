@@ -14,7 +14,8 @@ SIMFLAGS ?=
 SEQUENCER_SOURCES := rtl/sequencer_cosim.sv rtl/sequencer.sv
 COLUMN_SOURCES    := benches/column_rows.sv rtl/sequencer.sv
 
-.PHONY: all rtl test signoff pending ci column-tt model-table layout extracted crossings clean
+.PHONY: all rtl test signoff pending ci column-tt model-sweep model-table plots flow layout \
+        extracted crossings clean
 
 all: rtl
 
@@ -99,8 +100,25 @@ column-tt: rtl venv
 	@test -f $(BUILD)/extracted/loopcore_merged.spice || $(MAKE) --no-print-directory extracted
 	PATH=$(abspath $(VENV))/bin:$$PATH $(SIGNOFF) sim $(CONFIG) column --corner tt $(SIMFLAGS)
 
+# reset-noise model at tt, ss_cold and ff_hot for edges of 1 to 10 us, into
+# build/model/sweep.csv, where a corner that fails is written as failed
+model-sweep: rtl venv
+	@test -f $(BUILD)/extracted/loopcore_merged.spice || $(MAKE) --no-print-directory extracted
+	PATH=$(abspath $(VENV))/bin:$$PATH $(VENV)/bin/python model/sweep.py --out $(BUILD)/model
+
 model-table:
 	$(PYTHON) model/loop.py --table
+
+# datasheet plots from benches run at tt into build/plots, on the loop
+# core's extraction, which is made first where it is missing; the model
+# sweep's plot reads build/model/sweep.csv from make model-sweep
+plots: rtl venv
+	@test -f $(BUILD)/extracted/loopcore_merged.spice || $(MAKE) --no-print-directory extracted
+	PATH=$(abspath $(VENV))/bin:$$PATH $(VENV)/bin/python doc/plots/make_plots.py
+
+# sequencer through the OpenROAD flow into build/flow
+flow:
+	flow/run.sh $(BUILD)/flow
 
 clean:
 	rm -rf $(BUILD)

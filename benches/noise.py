@@ -17,10 +17,11 @@
    VDS = 0 in subthreshold. The kit-only estimate is printed beside it.
 4. The variance is tracked along the edge (model/tracking.py) up to the
    first step where FD's relaxation time is 50 times the edge time left,
-   and compared with kT/C_FD, C_FD measured at FD with M1 off. Steps are
-   run in batches and stop there: first every 50 mV for the relaxation
-   time alone, then every 10 mV with .noise over the stretch of the edge
-   whose variance the frozen one still remembers to within exp(-8).
+   and compared with kT/C_FD, C_FD measured at FD with M1 off and FD held
+   at the level the loop sets. Steps are run in batches and stop there:
+   first every 50 mV for the relaxation time alone, then every 10 mV with
+   .noise over the stretch of the edge whose variance the frozen one still
+   remembers to within exp(-8).
 5. The whole estimate is repeated with M1's threshold shifted by -2 and +2
    sigma against the OTA's replica and the ramp generator's sensing fingers,
    by raising or lowering M1's gate against RAMP.
@@ -100,13 +101,24 @@ wrdata ramp.dat v(ramp) v({fd})
 .end
 """
 
-CAPACITANCE = """noise: C_FD and RST coupling with M1 off
+# C_FD is bias dependent, mostly through the follower's gate, so it is read
+# with FD held at the level the loop sets with M1 on. RHOLD only adds a real
+# part to FD's admittance, so the imaginary part still gives C_FD exactly.
+CAPACITANCE = """noise: C_FD and RST coupling at the loop's level, M1 off
 {core}
 {stepped}
+RHOLD    {fd}  fdhold  1g
+VHOLD    fdhold  0  0
 .control
 set num_threads=1
+op
+let level = v({fd})
+echo "level $&level" > level.txt
+alter vhold dc = $&level
 alter vramp dc = 0.5
 op
+let held = v({fd})
+echo "held $&held" >> level.txt
 ac lin 1 1meg 1meg
 let cfd = -imag(1 / v({fd})) / (2 * pi * 1e6)
 echo "cfd $&cfd" > cap.txt
@@ -265,21 +277,29 @@ def read_values(path, names):
     return [values[name] for name in names]
 
 
-def read_steps(path):
-    """(index, RST level, drawn current, M1's g_ds) of each step run, in order."""
+def read_rows(path, width, what):
+    """Rows of an index and width - 1 finite numbers, as tuples, in file order."""
     if not os.path.isfile(path):
         raise NoiseBenchError(f"{path}: no such file")
-    steps = []
+    rows = []
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             words = line.split()
             try:
-                if len(words) != 4:
+                if len(words) != width:
                     raise ValueError(line)
-                steps.append((int(words[0]), float(words[1]), float(words[2]), float(words[3])))
+                row = (int(words[0]),) + tuple(float(word) for word in words[1:])
             except ValueError:
-                raise NoiseBenchError(f"{path}: line {number} is not a step") from None
-    return steps
+                raise NoiseBenchError(f"{path}: line {number} is not a {what}") from None
+            if not all(math.isfinite(value) for value in row[1:]):
+                raise NoiseBenchError(f"{path}: line {number} holds a nan or infinite value")
+            rows.append(row)
+    return rows
+
+
+def read_steps(path):
+    """(index, RST level, drawn current, M1's g_ds) of each step run, in order."""
+    return read_rows(path, 4, "step")
 
 
 # ---------------------------------------------------------------------------
@@ -321,6 +341,40 @@ def edge_time(time, ramp, vdd, t_start):
     if len(start) == 0 or len(end) == 0:
         raise NoiseBenchError("the edge did not reach 0.01 VDD inside the transient")
     return time[end[0]] - time[start[0]], top
+
+
+def read_transient(work):
+    """Time, RST and FD of the ramp transient left in a work folder."""
+    path = os.path.join(work, "ramp.dat")
+    if not os.path.isfile(path):
+        raise NoiseBenchError(f"{path}: no such file")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as err:
+        raise NoiseBenchError(f"{path}: not a table of numbers ({err})") from None
+    if data.ndim != 2 or data.shape[1] != 4 or data.shape[0] < 100:
+        raise NoiseBenchError(f"{work}/ramp.dat holds {data.shape}, not a transient")
+    if not np.all(np.isfinite(data)):
+        raise NoiseBenchError(f"{path}: holds a nan or infinite value")
+    return data[:, 0], data[:, 1], data[:, 3]
+
+
+def edge_currents(time, ramp, fd, c_fd, c_ov, levels):
+    """M1's current, time and RST's slope of the falling edge at each level.
+
+    The slope is returned on the transient's own points after the start of
+    the edge, the current and time at the levels.
+    """
+    falling = time >= RAMP_START_S
+    t, v, f = time[falling], ramp[falling], fd[falling]
+    slope = np.gradient(v, t)
+    current = c_fd * np.gradient(f, t) - c_ov * slope
+    order = np.argsort(v)
+    coupled = -c_ov * slope
+    current_at = m1_current(np.interp(levels, v[order], current[order]),
+                            np.interp(levels, v[order], coupled[order]))
+    time_at = np.interp(levels, v[order], t[order])
+    return current_at, time_at, slope
 
 
 # ---------------------------------------------------------------------------
@@ -376,25 +430,17 @@ def estimate_edge(work, env, c_fd, c_ov, slow, stop, max_step, shift):
     ngspice(work, "transient.sp", TRANSIENT.format(
         core=core, vdd_logic=env["vdd_logic"], slow=slow * env["vdd_logic"], stop=stop,
         max_step=max_step, fd=env["fd"], start=RAMP_START_S, start_edge=RAMP_START_S + 1e-9))
-    data = np.loadtxt(os.path.join(work, "ramp.dat"), ndmin=2)
-    if data.shape[1] != 4 or data.shape[0] < 100:
-        raise NoiseBenchError(f"{work}/ramp.dat holds {data.shape}, not a transient")
-    time, ramp, fd = data[:, 0], data[:, 1], data[:, 3]
+    time, ramp, fd = read_transient(work)
     edge, top = edge_time(time, ramp, vdd, RAMP_START_S)
     figures = {"edge_us": edge * 1e6, "top_v": top}
 
     # M1's current along the falling edge, from the top of the edge down
-    falling = time >= RAMP_START_S
-    t, v, f = time[falling], ramp[falling], fd[falling]
-    current = c_fd * np.gradient(f, t) - c_ov * np.gradient(v, t)
     levels = np.arange(top - 1e-3, STOP_V - 1e-9, -STEP_V)
-    order = np.argsort(v)
-    coupled = -c_ov * np.gradient(v, t)
-    current_at = m1_current(np.interp(levels, v[order], current[order]),
-                            np.interp(levels, v[order], coupled[order]))
-    time_at = np.interp(levels, v[order], t[order])
+    current_at, time_at, slope = edge_currents(time, ramp, fd, c_fd, c_ov, levels)
+    falling = time >= RAMP_START_S
+    t, v = time[falling], ramp[falling]
     figures["m1_current_peak_pa"] = np.max(np.abs(current_at)) * 1e12
-    figures["coupling_pa"] = c_ov * np.median(-np.gradient(v, t)[v > 1.5]) * 1e12
+    figures["coupling_pa"] = c_ov * np.median(-slope[v > 1.5]) * 1e12
     edge_end = t[np.flatnonzero(v < 0.01 * vdd)[0]]
 
     # coarse steps for the relaxation time alone, then noise steps over the
@@ -432,8 +478,15 @@ def estimate_edge(work, env, c_fd, c_ov, slow, stop, max_step, shift):
             tracking.track(times, np.array(s2_kit), np.array(tau)), figures)
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+# ---------------------------------------------------------------------------
+# corner setup
+# ---------------------------------------------------------------------------
+def setup(folder):
+    """Netlist paths and nodes, C_FD, C_ov and kT/C_FD of the corner signoff names.
+
+    C_FD and the overlap coupling are measured with M1 off and FD held at
+    the loop's level, in a run of its own in folder.
+    """
     env = dict(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                root=os.getcwd(), vdd=float(os.environ["SIGNOFF_VDD"]),
                vdd_logic=float(os.environ["SIGNOFF_VDD_LOGIC"]),
@@ -442,17 +495,25 @@ def main():
     env.update(fd=f"{CORE_PATH}.{fd}", m1=f"{CORE_PATH}.{m1}",
                gds=f"@m.{CORE_PATH}.{m1}.m{M1_MODEL}[gds]")
 
-    # C_FD and the overlap coupling, M1 off
     core = CORE.format(shift=0.0, **env)
     stepped = STEPPED.format(vdd=env["vdd"], fd=env["fd"], vrd=VRD)
     ngspice(folder, "capacitance.sp", CAPACITANCE.format(core=core, stepped=stepped,
                                                          fd=env["fd"]))
     c_fd, ratio = read_values(os.path.join(folder, "cap.txt"), ("cfd", "ratio"))
+    level, held = read_values(os.path.join(folder, "level.txt"), ("level", "held"))
+    if abs(held - level) > 0.01:
+        raise NoiseBenchError(f"FD held at {held:.3f} V, not at the loop's {level:.3f} V")
+    env["fd_level"] = level
     if not 0 <= ratio < 0.5:
         raise NoiseBenchError(f"implausible RST coupling ratio {ratio:.3e}")
-    c_ov = ratio * c_fd
-    ktc = hard_reset_variance(c_fd, env["temp_k"])
+    return env, c_fd, ratio * c_fd, hard_reset_variance(c_fd, env["temp_k"])
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    env, c_fd, c_ov, ktc = setup(folder)
     print(f"cfd_ff = {c_fd * 1e15:.3f}")
+    print(f"cfd_level_v = {env['fd_level']:.3f}")
     print(f"ktc_mv = {math.sqrt(ktc) * 1e3:.4f}")
 
     # the kit's M1 noise, checked on the pixel alone as an RC node

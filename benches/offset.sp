@@ -68,7 +68,9 @@ xgen     vdd vddl 0 ramp ibramp b rstcs slows offs                         fixtu
 
 .control
 set num_threads=1
-save v(col) v(vref) v(b)
+* FD is named by the netlist (xpixel.fd in the schematic, xpixel_fd in the
+* extraction). Saving a node that is missing is silent, so both are listed.
+save v(col) v(vref) v(b) v(ramp) v(vrd) v(xfix.xcore.xpixel.fd) v(xfix.xcore.xpixel_fd)
 tran 20n $&t_stop
 meas tran col_read find v(col) at=$&t_read
 meas tran ref_read find v(vref) at=$&t_read
@@ -76,5 +78,10 @@ meas tran b_read find v(b) at=$&t_read
 let offset_mv = 1000 * (col_read - ref_read)
 echo "reset_offset_mv = $&offset_mv"
 echo "held_b_v = $&b_read"
+
+* waveforms of both rows for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata reset_waves.dat all
 .endc
 .end

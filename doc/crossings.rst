@@ -213,7 +213,15 @@ Every edge is within its limit on the block bench. In the loop core the
 same edges run 12 to 17 % longer than on the block bench (1 us edge at tt
 0.776 us on the block, 0.867 to 0.910 us in loop-core transients), so at
 ff_hot_passives_high the 1 us edge would reach about 1.05 to 1.09 us there.
-That crossing was not run on the loop core and is listed in signoff/pending.
+The noise bench was then run once at that crossing on the extracted loop
+core (``signoff sim crossings/crossings.toml noise --corner
+ff_hot_passives_high``): the 1 us edge is 1.019 us (1.001 and 1.035 us with
+M1 shifted by -2 and +2 sigma) and the 6 us edge 5.74 us, so the 1 us edge
+misses its limit there by 2 % and is listed in signoff/pending. The
+estimates at that crossing are 8.08 dB (6 us) and 5.83 dB (1 us). The
+crossings configuration simulates the loop core's extraction since that run;
+the block benches and the stability runs above were made with the loop core
+as its schematic.
 At sf_cold_3v6 the enable latch sets and clears again after the bottom
 segment until OFF, which draws 8 to 13 uA for that time (27.1 uW at 6 us);
 the second cut did the same there. The loop's phase margin at fs_cold_3v0

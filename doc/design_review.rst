@@ -42,7 +42,8 @@ The table below lists the first round's findings.
        4.6 dB.
      - Misses model agreement
      - The model keeps the out-of-band term and uses atan(x/(1+K))/(1+K).
-     - Model bench (pending, not built yet).
+     - model bench at every corner (model_agreement); tests/test_reset_noise.py
+       checks the RC and flat-gain limits.
    * - D3
      - The offset budget used half the kit's mismatch coefficients.
      - Misses offset sigma
@@ -85,8 +86,9 @@ The table below lists the first round's findings.
      - SPEED sampled at each row mixes reset speeds within a frame.
      - Image artefact
      - SPEED is latched at frame start only.
-     - sequencer_cosim bench toggles SPEED in mid-frame
-       (speed_change_ns = 0).
+     - sequencer bench (rtl/sequencer_tb.sv toggles SPEED within two frames
+       and checks SLOW against the speed latched at frame start);
+       sequencer_cosim bench (speed_change_ns = 0).
    * - D10
      - The level-shifter crossing was planned at ss, but fs is the weak-NMOS
        corner of the g5v0d10v5 devices.
@@ -97,8 +99,9 @@ The table below lists the first round's findings.
      - A fault aimed at offset reruns 180 transients; default reltol allows
        1.4 mV.
      - CI time, solver noise
-     - Faults aim at short benches; the column deck sets reltol 1e-5.
-     - CI log times.
+     - Faults aim at short benches (stability, start-up, the sequencer
+       bench); the column deck sets reltol 1e-4, checked against 1e-5.
+     - CI log times in the README.
    * - D12
      - A hard-on switch can make .noise read low or nan.
      - Silently wrong estimate
@@ -244,8 +247,8 @@ the shortest run that shows it.
      - Function
      - Inputs frame_start, expose_end, row_start and outputs row_done, busy;
        SPEED latched at frame start only.
-     - sequencer_cosim runs two frames of two rows; the self-checking
-       sequencer bench is pending.
+     - sequencer_cosim runs two frames of two rows; the sequencer bench
+       checks the row timing against a reference model over three frames.
 
 6. Second revision of the plan
 ==============================
@@ -299,7 +302,8 @@ netlists and results.
      - Bad first row; benches that start from an operating point measure it
      - The sequencer runs a priming row (3 us hard reset, no samples) after
        RESET_N and at every frame start; benches start from a preceding row.
-     - sequencer_cosim bench (priming row timing); offset bench runs two
+     - sequencer bench (priming row of 150 clocks or more after RESET_N and
+       at every frame start); sequencer_cosim bench; offset bench runs two
        rows and reads the second.
    * - T5
      - Thousands of replica fingers extracted as separate devices multiply

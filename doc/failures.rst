@@ -421,6 +421,33 @@ schematic at tt unless a corner is named.
    the model's 0.1 fF empty-well capacitance, where the drawn one adds
    0.2 fF of wiring.
 
+2.18 kT/C reference taken at the wrong FD level
+   The noise bench read C_FD with M1 off and FD left floating, where the
+   operating point put FD at 0.41 V and the column line at 0.57 V, with
+   the follower nearly off. The model bench, which reads FD's capacitance
+   with the loop running, found 4.97 fF at tt against the bench's 5.77 fF.
+   C_FD is bias dependent, mostly through the follower's gate, so the
+   hard-reset reference kT/C_FD was too small and every reduction read
+   about 0.34 dB low at tt. The bench now first lets the loop set FD with
+   M1 on, then holds FD at that level through 1 GOhm with M1 off and reads
+   C_FD from the imaginary part of FD's admittance, which the resistor
+   does not touch. At tt C_FD is 5.34 fF at 1.35 V, and the estimates moved
+   from 7.13 to 7.47 dB (6 us) and from 5.21 to 5.56 dB (1 us). The
+   remaining gap to the 4.97 fF read in the loop is the follower's gate,
+   which the column line follows in a hard reset and does not in the loop.
+
+2.19 Wideband follower noise counted as frozen
+   The estimate integrates FD's noise density to 10 GHz, which includes
+   the follower's and select device's thermal noise coupled back through
+   the follower's gate capacitance. The model bench's .noise at the freeze
+   puts the other devices' part at about 0.05 kT/C at every corner, and
+   most of it is that coupling. It is not charge held on FD after the
+   freeze and belongs to the readout's noise, so the estimate may read the
+   reduction low by up to the difference between the model's figure on M1
+   alone and its whole figure (9.50 against 7.74 dB at 6 us at tt). Open.
+   The model carries the same term, so that the two stay comparable, and
+   prints it beside M1's part.
+
 3. Loop
 =======
 
@@ -584,3 +611,92 @@ schematic is named).
    its slowest and with two samples 25 to 30 mV from the rest, and 14 of
    those runs start from ngspice's transient fallback (section 2.14).
 
+
+6. Reset-noise model
+====================
+
+Each attempt is listed with its figures at tt on the extracted core
+(estimates), against the noise bench's estimate of 7.13 dB (6 us) and
+5.21 dB (1 us) before the kT/C reference was corrected (section 2.18).
+
+6.1 M1 alone at the freeze point
+   The corrected expression with K read at FD's closed-loop pole and R at
+   the freeze gave 9.16 dB (6 us) and 8.97 dB (1 us), 2.0 and 3.8 dB above
+   the estimate. Part of the cause is that the estimate's stationary
+   variance holds about 0.05 kT/C from devices other than M1. The model now
+   adds a closed-loop .noise of the other devices at the freeze to M1's
+   term.
+
+6.2 Noise entering inside the loop
+   Referring the column line's noise to FD with FD held added only
+   0.0075 kT/C, because holding FD shorts the follower's and select device's
+   wideband noise coupled through the follower's gate, which is most of the
+   other devices' part. This was replaced by the closed-loop .noise of 6.1.
+
+6.3 Freeze point at 1 us
+   With the other devices added, the freeze-point figure at 1 us was
+   7.36 dB against 5.21 dB. M1 carries the loop's recovery current in the
+   1 us window, so R rises slowly (an effective n of 5.3) and FD keeps part
+   of the variance of the levels above the freeze. The model now carries the
+   expression's variance along the edge at twice the closed-loop bandwidth,
+   with the estimator's tracking, which gave 7.40 dB and 5.95 dB (errors
+   0.27 and 0.75 dB), and 0.35 dB at ss_cold and 1.04 dB at ff_hot.
+
+6.4 Freeze search at the top of the edge
+   The first freeze search stopped at the top of the edge with "FD is
+   already frozen", because the fast top segment outruns the loop for a
+   while before the window. The freeze is now the last crossing of the
+   closed-loop and frozen bandwidths.
+
+6.5 Agreement after the reference fix
+   With C_FD read at the loop's level (section 2.18) both figures moved
+   together, and make model-sweep gave errors of 0.82 (tt), 0.37 (ss_cold)
+   and 1.24 dB (ff_hot), each at 1 us. The model reads high at 1 us, where
+   the window moves RST by about 40 mV in one closed-loop time constant and
+   the quasi-static loop parameters are least accurate.
+
+7. Sequencer and flow
+=====================
+
+7.1 First logic fault gave no overlap
+   K2 released one clock late did not overlap K1, because the break already
+   has an idle clock between K2 off and K1 on, so the two only met on one
+   edge. The planted fault keeps K2 on through both clocks of the break,
+   which overlaps K1 for one clock (tests/faults/k2_late.patch).
+
+7.2 OTAEN window read from K2
+   The testbench first took OTAEN's window from the K2 output itself, so a
+   K2 that lagged by a clock moved the window and gave hundreds of false
+   failures. In read rows the window now comes from the reference model's
+   clock count.
+
+7.3 Reset test frame started too early
+   The reset test's 6 us frame never started, because its frame_start came
+   while the 1 us row was still running (200 of 239 clocks) and the
+   sequencer ignores frame_start then. The test now waits 300 clocks a row.
+
+7.4 Icarus limits in the testbenches
+   Icarus 13 does not support task arguments passed by ref, an unpacked
+   array parameter of names, or the keyword before as a name, and Icarus 12
+   rejects return inside a task. The testbenches pass bit positions in
+   packed vectors, map indices to names in a function and avoid early
+   returns, and build on both versions.
+
+7.5 Worst slack over both corners only
+   The flow's own final report gives the worst path over all corners, so
+   neither corner could be judged alone. flow/corner_report.tcl writes each
+   corner's worst setup and hold slack, which the flow bench reads.
+
+8. Planted faults
+=================
+
+8.1 Replica of 600 fingers breaks the layout
+   A replica of 600 fingers (a slipped zero) was the first choice for the
+   fault that moves the model's alpha. With four rows of 150 the layout
+   script leaves the replica's OUT bus unconnected to the OTA (LVS: 48 nets
+   against 47). Eight rows (1200 fingers) and twenty (3000) are drawn and
+   match. The cause in the generator was not looked into, and it is not
+   mended, because the product draws 40 rows. The fault enters 1200 fingers
+   in the schematic and in the layout's table, which LVS matches, and the
+   phase margin falls to 31.9 degrees at tt (stability bench outside CI)
+   and 25.2 degrees at ff_hot (a fault run outside CI); ss_cold keeps 79.6.
