@@ -28,27 +28,30 @@ selects a 1 us or a 6 us falling edge. K2 returns VRD to VDD for readout.
 1.1 Block diagram
 -----------------
 
-The loop core (dashed) is drawn in layout and signed off on its own. The other
-blocks are hand-written schematics.
+The loop core (dashed) is drawn in layout and signed off on its own. The ramp
+generator, the sample-holds and the level shifters are hand-written
+schematics, and the sequencer is synthesisable SystemVerilog.
 
 .. code-block:: text
 
     clk reset_n frame_start expose_end row_start speed
       |
-    +-v----------+  1.8 V   +---------------+  3.3 V  PR TCK SEL (row lines)
-    | sequencer  |--------->| levelshift x11|------> RSTC RSTOFF SLOW K1 K2
-    +------------+ row_done +---------------+        SHS SHR OTAEN
-                                      RSTC RSTOFF SLOW
-                                             |
-    +- loop core (drawn) -------------------v---------------+
-    :  pixel5t (FD) <-- RST (row driver) <-- RAMP <-- rampgen
-    :     |  VRD <--K1-- ota OUT       ota RAMP <-- RAMP     :
-    :     |  VRD <--K2-- VDD           ota INP  <-- VREF     :
-    :     +-- COL --> ota INN          ota EN   <-- OTAEN    :
-    :           +--- colload (10 uA sink, bias to blocks)    :
-    +- - - - - - - - - - - - - - - - - - - - - - - - - - - - +
-                 COL --> samplehold (SHS) --> OUTSIG
-                 COL --> samplehold (SHR) --> OUTRST
+    +-v----------+  1.8 V  +----------------+  3.3 V   PR TCK SEL (row lines)
+    | sequencer  |-------->| levelshift x11 |------->  K1 K2 SHS SHR OTAEN
+    +------------+         +----------------+          RSTC RSTOFF SLOW
+                                                             |
+                                                       +-----v-----+
+                                         B, IBRAMP --->|  rampgen  |---> RAMP to
+                                                       +-----+-----+     the row drivers
+                                                             | RAMP
+    +- loop core (drawn) - - - - - - - - - - - - - - - - - - -v- - - - +
+    :  pixel5t: M1 from VRD to FD, gate RST; follower onto COL          :
+    :  VRD <--K1-- ota OUT          ota INP <-- VREF, INN <-- COL       :
+    :  VRD <--K2-- VDD              ota RAMP (replica to B) <-- RAMP    :
+    :  COL --> colload (10 uA sink, bias to every block)                :
+    +- - - - - - - - - - - - - - - - - - - - - - - - - - - - - - - - - -+
+          COL --> samplehold (SHS) --> OUTSIG
+          COL --> samplehold (SHR) --> OUTRST
 
 The blocks are listed below with their files.
 
@@ -62,7 +65,7 @@ The blocks are listed below with their files.
    * - pixel5t
      - design/pixel5t.spice
      - M1 reset, M2 transfer, M3 native follower (4/0.5 um), M4 select, M5
-       global reset; FD of 5.8 fF at tt, drawn junction
+       global reset; FD of 5.3 fF at tt at the reset level (extracted)
    * - ota
      - design/ota.spice
      - recycling folded cascode, NMOS input quad in common centroid, gain

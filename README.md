@@ -27,7 +27,25 @@ equal fingers merged; values.csv labels those runs "schematic" because the block
 schematics. Noise figures are estimates from .noise at operating points along the ramp, integrated by
 model/tracking.py with M1's noise floored at 4kT g_ds. The table lists every locked row at its worst corner.
 
-@@readme_results
+| Row | Limit | Worst figure (corner) | Status |
+| --- | --- | --- | --- |
+| noise_reduction_6us (estimate) | 9 dB or more | 5.18 dB (ss_cold); 7.47 dB at tt | missed, pending |
+| noise_reduction_1us (estimate) | 4 dB or more | 3.33 dB (ss_cold); 5.56 dB at tt | missed at ss_cold, pending |
+| offset_sigma, 1 us / 6 us | 2 mV or less | 8.78 / 8.25 mV (ss_cold); 4.37 / 1.21 mV at tt | missed, pending |
+| phase_margin, phase_margin_drawn | 55 degrees or more | 62.43 (ff_hot) | met |
+| bias_startup | 10 us or less | 0.27 us (ss_cold, 1 us supply ramp) | met |
+| column_function_tt, settle | 1000 ns or less | 456 ns (ss_cold) | met |
+| power | 240 uW or less at tt | 177.1 uW (6 us mode) | met |
+| model_agreement | 1.5 dB or less | @@err dB (ff_hot) | met |
+| sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknown outputs | met |
+| sequencer_setup_slack, sequencer_hold_slack | 0 ns or more | @@setup ns setup, @@hold ns hold | met |
+| sequencer_route | 0 | @@route violations | met |
+
+The stretch rows (15 dB at 6 us and 1 mV offset sigma, at tt) are missed. The four planted faults (a
+replica of 1200 fingers instead of 6000 in the schematic and the layout, the bias start-up device on the
+wrong gate line, K2 held through the break into K1, and FD's gate contact left out of the layout) are each
+caught by the row they aim at. The rows still missed, and the crossings that miss outside CI, stand in
+signoff/pending with their best figures. @@citime
 
 ## 2 Use
 
