@@ -342,7 +342,7 @@ capacitors).
 
 The table below lists every locked row of the specification with its limit
 and its figure at each corner. Unless a row says otherwise, the figures come
-from the CI run (`.ci/run` on a clean clone, @@cirun), which simulates the
+from the CI run (`.ci/run` on a clean clone, 2026-12-21, 24.5 minutes, commit 31cab54), which simulates the
 loop core's extraction with equal fingers merged and every other block as
 its schematic. The schematic lines come from single-bench runs on the same
 tree with the loop core as its schematic (`signoff sim ... --schematic`,
@@ -469,9 +469,9 @@ along the ramp, integrated by model/tracking.py with M1's noise floored at
    * - model_agreement, worse edge
      - 1.5 dB or less
      - extracted
-     - @@err_tt dB
-     - @@err_ss dB
-     - @@err_ff dB
+     - 0.82 dB
+     - 0.37 dB
+     - 1.24 dB
      - met
    * - sequencer_bench (failures)
      - 0
@@ -490,21 +490,21 @@ along the ramp, integrated by model/tracking.py with M1's noise floored at
    * - sequencer_setup_slack, worse corner
      - 0 ns or more
      - routed
-     - @@setup ns
+     - 12.696 ns
      -
      -
      - met
    * - sequencer_hold_slack, worse corner
      - 0 ns or more
      - routed
-     - @@hold ns
+     - 0.175 ns
      -
      -
      - met
    * - sequencer_route (violations)
      - 0
      - routed
-     - @@route
+     - 0
      -
      -
      - met
@@ -525,7 +525,53 @@ shifted against the replica and the sensing fingers, and the noise bench
 prints the estimate on the kit's own M1 noise without the 4kT g_ds floor. The
 table below gives those figures from the same CI run (extracted loop core).
 
-@@margins
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Phase margin, M1 nominal (degrees)
+     - 67.10
+     - 92.20
+     - 62.43
+   * - Phase margin, M1 at -1 sigma
+     - 61.11
+     - 90.71
+     - 57.20
+   * - Phase margin, M1 at -2 sigma
+     - 53.30
+     - 85.49
+     - 50.72
+   * - Phase margin, M1 at +2 sigma
+     - 63.78
+     - 79.48
+     - 61.59
+   * - Unity-gain crossing, M1 nominal (MHz)
+     - 0.632
+     - 0.246
+     - 0.837
+   * - Reduction at 6 us, M1 at -2 / +2 sigma (estimate)
+     - 7.45 / 7.37 dB
+     - 5.20 / 4.00 dB
+     - 7.93 / 7.91 dB
+   * - Reduction at 1 us, M1 at -2 / +2 sigma (estimate)
+     - 6.00 / 4.06 dB
+     - 4.47 / 1.28 dB
+     - 6.19 / 3.94 dB
+   * - Reduction at 6 / 1 us on the kit's M1 noise, no floor (estimate)
+     - 10.58 / 6.71 dB
+     - 8.21 / 5.60 dB
+     - 10.60 / 6.30 dB
+
+The specification's phase margin row is judged at M1's nominal threshold. At
+-2 sigma, a threshold shifted down and so a loop gain raised against RAMP,
+the margin falls below 55 degrees at tt and ff_hot (53.3 and 50.7 degrees);
+it stays above 50 degrees at every corner in this run. At +2 sigma, a
+threshold shifted up, the 1 us reduction falls by 1.4 to 2.0 dB from its
+nominal figure, and at ss_cold it falls to 1.28 dB.
 
 .. figure:: plots/loop_margin.png
 
@@ -742,7 +788,7 @@ wiring. The loop core's layout is 2.5 times its device area.
      - standard cells
      -
      -
-     - @@seqarea (cell area)
+     - 2,714 um2 (cell area)
 
 .. figure:: ../layout/loopcore.png
 
@@ -1077,7 +1123,7 @@ timing repaired at a slow and a fast corner. The kit has no library at the
 logic supply's limits, so the slow corner is ss at -40 C and 1.60 V (the
 slower of the two ss libraries at 1.60 V) and the fast corner is ff at -40 C
 and 1.95 V. The table below gives the flow bench's figures after detailed
-routing (flow bench, @@flowrun).
+routing (flow bench, CI run of 2026-12-21 named in Section 5, flow wall time 173 s).
 
 .. list-table::
    :header-rows: 1
@@ -1088,19 +1134,19 @@ routing (flow bench, @@flowrun).
      - Fast
      - Row
    * - Setup slack
-     - @@setup_slow
-     - @@setup_fast
+     - 12.696 ns
+     - 15.054 ns
      - 0 ns or more
    * - Hold slack
-     - @@hold_slow
-     - @@hold_fast
+     - 0.318 ns
+     - 0.175 ns
      - 0 ns or more
    * - Routing violations
-     - @@route
+     - 0
      -
      - 0
    * - Standard-cell area, with taps and repair buffers
-     - @@seqarea
+     - 2,714 um2
      -
      -
    * - Core area at 43 % utilisation
@@ -1119,7 +1165,7 @@ only in the last clock of the ramp, that OTAEN rises only after SHS opens and
 stays within its window, and that SLOW holds the speed latched at frame
 start. The reset test (rtl/sequencer_reset_tb.sv) holds RESET_N low with the
 clock stopped and running, releases it, and counts every unknown or floating
-output bit. Both run in Icarus in the sequencer bench (@@seqrun). Note that
+output bit. Both run in Icarus in the sequencer bench (CI run of 2026-12-21 named in Section 5: 0 failures, 0 unknown outputs). Note that
 the priming row after RESET_N always uses the 1 us ramp, because SLOW resets
 low, and that the reset drain floats between rows, where K1 and K2 are both
 off.

@@ -192,8 +192,11 @@ The table below lists the findings on the gain-scheduled loop.
    * - S5
      - M1's mismatch spreads the phase margin across pixels.
      - Erodes margin
-     - alpha near 15; the spread is printed.
-     - stability bench prints the margin with M1 at -1 and -2 sigma.
+     - alpha near 15; the spread is printed. In the CI run of 2026-12-21 the
+       margin at -2 sigma is 53.3 degrees at tt and 50.7 at ff_hot, below the
+       55 degrees that the specification sets at M1's nominal threshold
+       (datasheet Section 5.1); this finding stays open.
+     - stability bench prints the margin with M1 at -1, -2 and +2 sigma.
 
 5. Second reading of the plan
 =============================

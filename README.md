@@ -36,16 +36,19 @@ model/tracking.py with M1's noise floored at 4kT g_ds. The table lists every loc
 | bias_startup | 10 us or less | 0.27 us (ss_cold, 1 us supply ramp) | met |
 | column_function_tt, settle | 1000 ns or less | 456 ns (ss_cold) | met |
 | power | 240 uW or less at tt | 177.1 uW (6 us mode) | met |
-| model_agreement | 1.5 dB or less | @@err dB (ff_hot) | met |
+| model_agreement | 1.5 dB or less | 1.24 dB (ff_hot) | met |
 | sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknown outputs | met |
-| sequencer_setup_slack, sequencer_hold_slack | 0 ns or more | @@setup ns setup, @@hold ns hold | met |
-| sequencer_route | 0 | @@route violations | met |
+| sequencer_setup_slack, sequencer_hold_slack | 0 ns or more | 12.696 ns setup, 0.175 ns hold | met |
+| sequencer_route | 0 | 0 violations | met |
 
 The stretch rows (15 dB at 6 us and 1 mV offset sigma, at tt) are missed. The four planted faults (a
 replica of 1200 fingers instead of 6000 in the schematic and the layout, the bias start-up device on the
 wrong gate line, K2 held through the break into K1, and FD's gate contact left out of the layout) are each
 caught by the row they aim at. The rows still missed, and the crossings that miss outside CI, stand in
-signoff/pending with their best figures. @@citime
+signoff/pending with their best figures. The figures come from the CI run of 2026-12-21 (`.ci/run` on a
+clean clone of commit 31cab54 with an empty HOME, 8 cores), which took 24.5 minutes: 38 s of tests, under
+a minute for the loop core's layout and extraction, then 21 minutes for the specification's rows and 2
+minutes for the planted faults, with the loop core's own sign-off (about 2 minutes) running alongside.
 
 ## 2 Use
 
