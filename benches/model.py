@@ -19,6 +19,7 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "model"))
 sys.path.insert(0, HERE)
+import netlist  # noqa: E402
 import noise  # noqa: E402
 import reset_noise  # noqa: E402
 import tracking  # noqa: E402
@@ -106,57 +107,38 @@ def read_levels(path):
 # ---------------------------------------------------------------------------
 # device areas for the offset spread
 # ---------------------------------------------------------------------------
-def _logical_lines(text):
-    lines = []
-    for line in text.lower().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line)
-    return lines
-
-
-def _area(words):
-    values = dict(word.split("=", 1) for word in words if "=" in word)
+def _area(device):
+    """Gate area (m^2) of one device, its W and L being in um."""
     try:
-        return float(values["w"]) * float(values["l"]) * float(values.get("m", "1")) * 1e-12
-    except (KeyError, ValueError):
-        raise ModelBenchError(f"device {words[0]} has no readable w, l and m") from None
+        return (netlist.number(device.params["w"], device.where)
+                * netlist.number(device.params["l"], device.where)
+                * netlist.number(device.params.get("m", "1"), device.where) * 1e-12)
+    except KeyError:
+        raise ModelBenchError(f"{device.where} has no w or l") from None
 
 
-def device_areas(netlist):
+def device_areas(path):
     """Gate areas (m^2) of one OTA input, of the follower and of M1 in the loop core."""
-    if not os.path.isfile(netlist):
-        raise ModelBenchError(f"{netlist}: no such file")
-    with open(netlist) as handle:
-        lines = _logical_lines(handle.read())
-    blocks, name = {}, None
-    for line in lines:
-        words = line.split()
-        if words[0] == ".subckt":
-            name = words[1]
-            blocks[name] = []
-        elif words[0] == ".ends":
-            name = None
-        elif name is not None:
-            blocks[name].append(words)
-    if "loopcore" not in blocks:
-        raise ModelBenchError(f"{netlist}: no loopcore subcircuit")
+    try:
+        blocks = netlist.read_subcircuits([path])
+        if "loopcore" not in blocks:
+            raise ModelBenchError(f"{path}: no loopcore subcircuit")
 
-    # the loop core's devices, with those of the blocks it instantiates
-    devices = []
-    for words in blocks["loopcore"]:
-        cell = next((word for word in reversed(words) if "=" not in word), "")
-        devices += blocks[cell] if cell in blocks else [words]
+        # the loop core's devices, with those of the blocks it instantiates
+        devices = []
+        for instance in blocks["loopcore"]:
+            devices += blocks.get(instance.master, [instance])
 
-    side = sum(_area(words) for words in devices
-               if len(words) > 5 and words[5] == M1_MODEL and words[2] in ("col", "inn")
-               and "tail" in words[3])
-    followers = [_area(words) for words in devices if len(words) > 5 and words[5] == FOLLOWER_MODEL]
-    resets = [_area(words) for words in devices
-              if len(words) > 5 and words[5] == M1_MODEL and words[2] == "rst"]
+        # nets are drain, gate, source and body
+        side = sum(_area(d) for d in devices if d.master == M1_MODEL and len(d.nets) == 4
+                   and d.nets[1] in ("col", "inn") and "tail" in d.nets[2])
+        followers = [_area(d) for d in devices if d.master == FOLLOWER_MODEL]
+        resets = [_area(d) for d in devices
+                  if d.master == M1_MODEL and len(d.nets) == 4 and d.nets[1] == "rst"]
+    except netlist.NetlistError as err:
+        raise ModelBenchError(str(err)) from None
     if not side > 0 or len(followers) != 1 or len(resets) != 1:
-        raise ModelBenchError(f"{netlist}: found {side:.3g} m^2 on the OTA's column input, "
+        raise ModelBenchError(f"{path}: found {side:.3g} m^2 on the OTA's column input, "
                               f"{len(followers)} followers and {len(resets)} reset devices")
     return side, followers[0], resets[0]
 

@@ -11,8 +11,12 @@ because it leaves out diffusion, contacts, wells, spacing and wiring.
 
 import argparse
 import os
-import re
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+# one error for a netlist that gives no area, found by the reader or the rules below
+from netlist import NetlistError as AreaError  # noqa: E402
+from netlist import number, read_subcircuits  # noqa: E402
 
 KINDS = {
     "nfet": "transistor",
@@ -20,67 +24,6 @@ KINDS = {
     "res": "resistor",
     "cap_mim": "capacitor",
 }
-NUMBER = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?$")
-SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
-         "meg": 1e6}
-
-
-class AreaError(Exception):
-    pass
-
-
-def number(text, where):
-    match = NUMBER.match(text.lower())
-    if match is None:
-        raise AreaError(f"{where}: '{text}' is not a number")
-    return float(match.group(1)) * SCALE[match.group(2)]
-
-
-def logical_lines(text):
-    """Netlist lines with comments dropped and continuations joined."""
-    lines = []
-    for raw in text.splitlines():
-        line = re.split(r";|\s\$\s", raw + " ")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+"):
-            if not lines:
-                raise AreaError("a continuation line opens the netlist")
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return lines
-
-
-def read_subcircuits(paths):
-    """{name: [(master, {parameter: value})]} of every .subckt in the files."""
-    blocks = {}
-    for path in paths:
-        if not os.path.isfile(path):
-            raise AreaError(f"{path}: no such file")
-        current = None
-        with open(path) as handle:
-            for line in logical_lines(handle.read()):
-                words = line.split()
-                head = words[0].lower()
-                if head == ".subckt":
-                    if len(words) < 2:
-                        raise AreaError(f"{path}: .subckt without a name")
-                    current = words[1].lower()
-                    blocks[current] = []
-                elif head == ".ends":
-                    current = None
-                elif current is not None and head.startswith("x"):
-                    nodes = [w for w in words[1:] if "=" not in w]
-                    if not nodes:
-                        raise AreaError(f"{path}: {words[0]} has no master")
-                    params = {}
-                    for word in words[1:]:
-                        if "=" in word:
-                            key, value = word.split("=", 1)
-                            params[key.lower()] = value
-                    blocks[current].append((nodes[-1].lower(), params, f"{path}: {words[0]}"))
-    return blocks
 
 
 def kind_of(master):
@@ -100,7 +43,7 @@ def block_area(blocks, name, seen=()):
     if name in seen:
         raise AreaError(f"{name} instantiates itself")
     total = {"transistor": 0.0, "resistor": 0.0, "capacitor": 0.0}
-    for master, params, where in blocks[name]:
+    for _, _, master, params, where in blocks[name]:
         count = number(params.get("m", "1"), where)
         kind = kind_of(master)
         if kind is None:

@@ -81,7 +81,7 @@ reason.
 | --- | --- |
 | design/ | one SPICE subcircuit a block, and the levels loopcore.spice and column.spice |
 | rtl/ | the sequencer, its d_cosim wrapper, its self-checking testbench and its reset test |
-| benches/ | ngspice decks, the loop-core fixture, the pinned-photodiode model and the command benches |
+| benches/ | ngspice decks, the loop-core fixture, the pinned-photodiode model, the command benches and netlist.py (the netlist reader that the model bench and the area table share) |
 | layout/ | loopcore.py (klayout.db), merge_fingers.py and the layout picture |
 | model/ | reset_noise.py (reset-noise model), sweep.py (its sweep), loop.py (covariance model of the loop) and tracking.py (variance-tracking estimator) |
 | flow/ | the OpenROAD flow script of the sequencer, its configuration and constraints |
