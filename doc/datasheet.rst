@@ -342,7 +342,7 @@ capacitors).
 
 The table below lists every locked row of the specification with its limit
 and its figure at each corner. Unless a row says otherwise, the figures come
-from the CI run (`.ci/run` on a clean clone, 2026-12-21, 24.5 minutes, commit 31cab54), which simulates the
+from the CI run (`.ci/run` on a clean clone, 2026-12-21, 21.6 minutes, commit 6df536b), which simulates the
 loop core's extraction with equal fingers merged and every other block as
 its schematic. The schematic lines come from single-bench runs on the same
 tree with the loop core as its schematic (`signoff sim ... --schematic`,
@@ -1123,7 +1123,7 @@ timing repaired at a slow and a fast corner. The kit has no library at the
 logic supply's limits, so the slow corner is ss at -40 C and 1.60 V (the
 slower of the two ss libraries at 1.60 V) and the fast corner is ff at -40 C
 and 1.95 V. The table below gives the flow bench's figures after detailed
-routing (flow bench, CI run of 2026-12-21 named in Section 5, flow wall time 173 s).
+routing (flow bench, CI run of 2026-12-21 named in Section 5, flow wall time 193 s).
 
 .. list-table::
    :header-rows: 1

@@ -46,9 +46,9 @@ replica of 1200 fingers instead of 6000 in the schematic and the layout, the bia
 wrong gate line, K2 held through the break into K1, and FD's gate contact left out of the layout) are each
 caught by the row they aim at. The rows still missed, and the crossings that miss outside CI, stand in
 signoff/pending with their best figures. The figures come from the CI run of 2026-12-21 (`.ci/run` on a
-clean clone of commit 31cab54 with an empty HOME, 8 cores), which took 24.5 minutes: 38 s of tests, under
-a minute for the loop core's layout and extraction, then 21 minutes for the specification's rows and 2
-minutes for the planted faults, with the loop core's own sign-off (about 2 minutes) running alongside.
+clean clone of commit 6df536b with an empty HOME, 8 cores), which took 21.6 minutes: 34 s of tests, under
+a minute for the loop core's layout and extraction, then 18.4 minutes for the specification's rows and 2
+minutes for the planted faults, with the loop core's own sign-off (about 1.5 minutes) running alongside.
 
 ## 2 Use
 
