@@ -253,8 +253,13 @@ discarded, because FD holds no reset level from a previous frame.
 
 The table below gives the RST edge, from the top of the edge to 0 V with
 RSTOFF held low, measured on the extracted loop core with the ramp generator
-by the noise bench (CI run named in Section 5). Each edge starts from RST's
-level at the end of the hard reset.
+by the noise bench (CI run named in Section 5). The noise bench starts each
+edge from an operating point, with B and the window references settled, at
+RST's level at the end of the hard reset. In whole-column runs outside CI,
+where each edge follows the row before and B and the window references carry
+over from row to row, the 1 us edge at ss_cold is longer than 1 us. No bench
+of the project measures the edge in the whole column. The 1 us mode's ramp
+phase (1.20 us, RSTOFF in its last clock) still ends after the longer edge.
 
 .. list-table::
    :header-rows: 1
@@ -512,8 +517,11 @@ along the ramp, integrated by model/tracking.py with M1's noise floored at
 A negative start-up delay means that the bias is final before the supply
 reaches 90 %. Each column run makes its FD step within 5 % of 100 mV or
 600 mV and reads the settling band as 0.1 % of that step times the follower
-gain of the same run. The model's and the estimate's reductions behind the
-model_agreement row are in Section 9.3. The sequencer's rows are judged once,
+gain of the same run. The measured row starts as the row before it ends, so
+the column line starts near its final level. The first row of a frame, where
+the column line starts near 0 V, and a row started later than the end of the
+row before settle more slowly than these figures. The model's and the
+estimate's reductions behind the model_agreement row are in Section 9.3. The sequencer's rows are judged once,
 because logic simulation has no corner and the flow reports the worse of its
 own slow and fast corners (Section 10).
 
@@ -1201,7 +1209,10 @@ here so that no figure is read beyond what was simulated.
   shortest bench was run. The OTA's mirror node misses OUT's level at fs and
   at ss with low passives (signoff/pending, crossings-ota), and the 1 us edge
   in the extracted loop core at ff, 85 C, 3.6 V with high passives is
-  1.019 us against 1 us (signoff/pending, crossings-rampgen).
+  1.019 us against 1 us on the noise bench (signoff/pending,
+  crossings-rampgen). In whole-column runs outside CI the 1 us edge is also
+  longer than 1 us at ss_cold and at sf, -40 C, 3.6 V (Section 3.3,
+  doc/crossings.rst).
 * The layout generator of the loop core does not draw a replica of fewer
   than eight rows (doc/failures.rst 8.1). The product's 40 rows are drawn
   and match.

@@ -70,9 +70,10 @@ The table below lists the first round's findings.
        gmin 1e-15, tolerances for a 0.1 mV band.
      - column bench, which prints droop_mv_per_us.
    * - D7
-     - A single pixel gives the easy rising step.
-     - Settle passes on the wrong case
-     - A dark pixel is read in the row before the measured one, back to back.
+     - One start of the column line is run.
+     - Settle holds for one case
+     - A dark row is read just before the measured one; the rise from the
+       idle line is slower, not easier, and is not run.
      - column bench.
    * - D8
      - One poly bias sets every current, and its spread broke settling and

@@ -34,7 +34,7 @@ model/tracking.py with M1's noise floored at 4kT g_ds. The table lists every loc
 | offset_sigma, 1 us / 6 us | 2 mV or less | 8.78 / 8.25 mV (ss_cold); 4.37 / 1.21 mV at tt | missed, pending |
 | phase_margin, phase_margin_drawn | 55 degrees or more | 62.43 (ff_hot) | met |
 | bias_startup | 10 us or less | 0.27 us (ss_cold, 1 us supply ramp) | met |
-| column_function_tt, settle | 1000 ns or less | 456 ns (ss_cold) | met |
+| column_function_tt, settle | 1000 ns or less | 456 ns (ss_cold; row started as the previous one ends) | met |
 | power | 240 uW or less at tt | 177.1 uW (6 us mode) | met |
 | model_agreement | 1.5 dB or less | 1.24 dB (ff_hot) | met |
 | sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknown outputs | met |
