@@ -224,11 +224,9 @@ the block benches and the stability runs above were made with the loop core
 as its schematic.
 
 These runs start each edge from an operating point. In whole-column runs
-outside CI, where each edge follows the row before and B and the window
-references carry over from row to row, the 1 us edge is also longer than
-1 us at sf_cold_3v6 and at the sign-off corner ss_cold, so the 12 to 17 %
-above does not bound it there. No bench of the project measures the edge in
-the whole column.
+outside CI (datasheet, Section 3.3) the 1 us edge is also longer than 1 us at
+sf_cold_3v6 and at the sign-off corner ss_cold, so the 12 to 17 % above does
+not bound it there.
 
 At sf_cold_3v6 the enable latch sets and clears again after the bottom
 segment until OFF, which draws 8 to 13 uA for that time (27.1 uW at 6 us);

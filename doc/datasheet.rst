@@ -259,7 +259,7 @@ RST's level at the end of the hard reset. In whole-column runs outside CI,
 where each edge follows the row before and B and the window references carry
 over from row to row, the 1 us edge at ss_cold is longer than 1 us. No bench
 of the project measures the edge in the whole column. The 1 us mode's ramp
-phase (1.20 us, RSTOFF in its last clock) still ends after the longer edge.
+phase (1.20 us, Section 3.1) still ends after the longer edge.
 
 .. list-table::
    :header-rows: 1
@@ -521,9 +521,9 @@ gain of the same run. The measured row starts as the row before it ends, so
 the column line starts near its final level. The first row of a frame, where
 the column line starts near 0 V, and a row started later than the end of the
 row before settle more slowly than these figures. The model's and the
-estimate's reductions behind the model_agreement row are in Section 9.3. The sequencer's rows are judged once,
-because logic simulation has no corner and the flow reports the worse of its
-own slow and fast corners (Section 10).
+estimate's reductions behind the model_agreement row are in Section 9.3. The
+sequencer's rows are judged once, because logic simulation has no corner and
+the flow reports the worse of its own slow and fast corners (Section 10).
 
 5.1 Margins with M1's mismatch
 ------------------------------
